@@ -1,0 +1,118 @@
+"""Quadrature of the whole IP trimmed to the band edges and centre"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from helquad import measure, spicebench  # noqa: E402
+
+TARGETS_GHZ = (2.400, 2.442, 2.4835)
+TOLERANCE_GHZ = 0.002
+SEARCH_RUN = "tran 1p 8n 0 1p"
+SEARCH_SETTLED = 4e-9
+FINAL_RUN = "tran 1p 24n 0 1p"
+WINDOW_CYCLES = 10
+MAX_CODE_MOVES = 4
+MAX_TUNE_STEPS = 10
+
+SAVES = ["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(xdut.tank_p)", "v(xdut.tank_n)",
+         "v(xdut.xcore.p0)", "v(xdut.xcore.p90)", "v(xdut.xcore.p180)", "v(xdut.xcore.p270)"]
+
+
+class Search:
+    """Frequency of the whole IP at a code and a tuning voltage, each setting run once."""
+
+    def __init__(self, session, env):
+        self.session = session
+        self.env = env
+        self.seen = {}
+
+    def frequency(self, code, tune):
+        key = (code, round(tune, 6))
+        if key not in self.seen:
+            name = f"search_{len(self.seen):03d}.txt"
+            self.session.send(spicebench.setting(code, tune, self.env["vdd"])
+                              + [SEARCH_RUN, f"wrdata {name} v(xdut.tank_p)-v(xdut.tank_n)", "destroy all"])
+            time, tank = measure.read_wrdata(self.env["dir"] / name, ["tank"])["tank"]
+            self.seen[key] = measure.frequency(time, tank, start=SEARCH_SETTLED) / 1e9
+            print(f"  code {code:2d} tune {tune:.4f} V: {self.seen[key]:.5f} GHz", flush=True)
+        return self.seen[key]
+
+    def trim(self, target):
+        """Code and tuning voltage within TOLERANCE_GHZ of target; frequency falls as code and tune rise."""
+        vdd = self.env["vdd"]
+        top, bottom = self.frequency(0, vdd / 2), self.frequency(15, vdd / 2)
+        # Start from 1/f^2, which is close to linear in code
+        share = (target ** -2 - top ** -2) / (bottom ** -2 - top ** -2)
+        code = min(15, max(0, round(15 * share)))
+        for _ in range(MAX_CODE_MOVES + 1):
+            high, low = self.frequency(code, 0.0), self.frequency(code, vdd)
+            if target > high and code > 0:
+                code -= 1
+            elif target < low and code < 15:
+                code += 1
+            elif low <= target <= high:
+                return code, self.tune(code, target, (0.0, high), (vdd, low))
+            else:
+                break
+        raise spicebench.BenchError(f"no code reaches {target} GHz (code {code}: {low:.4f} to {high:.4f} GHz)")
+
+    def tune(self, code, target, left, right):
+        """Tuning voltage by regula falsi between two bracketing points."""
+        for _ in range(MAX_TUNE_STEPS):
+            (tune_a, freq_a), (tune_b, freq_b) = left, right
+            tune = tune_a + (target - freq_a) * (tune_b - tune_a) / (freq_b - freq_a)
+            tune = min(max(tune, min(tune_a, tune_b) + 1e-3), max(tune_a, tune_b) - 1e-3)
+            found = self.frequency(code, tune)
+            if abs(found - target) <= TOLERANCE_GHZ / 2:
+                return tune
+            if (found - target) * (freq_a - target) > 0:
+                left = (tune, found)
+            else:
+                right = (tune, found)
+        raise spicebench.BenchError(f"tuning search at code {code} did not reach {target} GHz in {MAX_TUNE_STEPS} steps")
+
+
+def main():
+    env = spicebench.environment()
+    deck = spicebench.chain_deck(env, "helquad quadrature", SAVES)
+    session = spicebench.Session(env, "quadrature", deck)
+    results = []
+    try:
+        search = Search(session, env)
+        for target in TARGETS_GHZ:
+            print(f"searching {target} GHz", flush=True)
+            code, tune = search.trim(target)
+            name = f"final_{target:.4f}.txt"
+            session.send(spicebench.setting(code, tune, env["vdd"]) + [FINAL_RUN, (
+                f"wrdata {name} v(ip)-v(in) v(qp)-v(qn) v(xdut.xcore.p0)-v(xdut.xcore.p180) "
+                "v(xdut.xcore.p90)-v(xdut.xcore.p270)"), "destroy all"])
+            wave = measure.read_wrdata(env["dir"] / name, ["i_out", "q_out", "i_lim", "q_lim"])
+            time, i_out = wave["i_out"]
+            q_out = wave["q_out"][1]
+            start = time[-1] - (WINDOW_CYCLES + 2) / (target * 1e9)
+            found = measure.frequency(time, i_out, start=start, cycles=WINDOW_CYCLES) / 1e9
+            if abs(found - target) > TOLERANCE_GHZ:
+                raise spicebench.BenchError(f"whole IP at code {code}, {tune:.4f} V runs at {found:.5f} GHz, "
+                                            f"not within {TOLERANCE_GHZ * 1e3:.0f} MHz of {target} GHz")
+            error = measure.phase_error(time, i_out, q_out, start=start, cycles=WINDOW_CYCLES)
+            imbalance = measure.imbalance_db(time, wave["i_lim"][1], wave["q_lim"][1], found * 1e9, start,
+                                             WINDOW_CYCLES)
+            swing = min(measure.swing(time, i_out, start), measure.swing(time, q_out, start))
+            print(f"at {target} GHz: code {code}, tune {tune:.4f} V, {found:.5f} GHz, phase error {error:.3f} deg, "
+                  f"imbalance {imbalance:.3f} dB, swing {1e3 * swing:.0f} mV", flush=True)
+            results.append((error, imbalance, swing))
+    except (spicebench.BenchError, measure.MeasureError) as error:
+        spicebench.fail(str(error))
+    finally:
+        session.close()
+
+    print(f"phase_error_max_deg = {abs(measure.worst(error for error, _, _ in results)):.4f}")
+    print(f"imbalance_max_db = {abs(measure.worst(imbalance for _, imbalance, _ in results)):.4f}")
+    print(f"swing_min_mv = {1e3 * measure.least(swing for _, _, swing in results):.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,156 @@
+"""ngspice runs for command benches"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+SPICEINIT = f"""set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath '{ROOT}' )
+"""
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or gave no usable output."""
+
+
+def environment():
+    """Corner settings that signoff passes to a command bench."""
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise BenchError(f"{name} names no file: {os.environ[name]}")
+    return {
+        "dir": folder,
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+    }
+
+
+def preamble(env, title):
+    """Title, models, corner and cells of a deck of the whole IP."""
+    return "\n".join([
+        f"* {title}",
+        f'.include "{env["header"]}"',
+        f'.include "{env["netlist"]}"',
+        "",
+    ])
+
+
+def run(env, name, deck):
+    """Run one deck in the bench folder and return its log; a run with any error fails."""
+    folder = env["dir"]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck)
+    print(f"running {path.name} at {env['corner']}", flush=True)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    text = result.stdout + result.stderr
+    bad = [line for line in text.splitlines() if _is_error(line)]
+    if result.returncode != 0 or bad:
+        raise BenchError(f"{path.name} failed (exit {result.returncode}): {'; '.join(bad[:3]) or 'see ' + str(log)}")
+    return text
+
+
+class Session:
+    """One ngspice process in pipe mode, so a search parses the circuit once and runs it many times."""
+
+    def __init__(self, env, name, deck):
+        self.folder = env["dir"]
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.count = 0
+        print(f"starting ngspice on {path.name} at {env['corner']}", flush=True)
+        self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.send([])
+
+    def send(self, commands):
+        """Run commands and return what ngspice printed; an error line fails the bench."""
+        self.count += 1
+        marker = f"helquad_sync_{self.count}"
+        for command in commands + [f"echo {marker}"]:
+            self.process.stdin.write(command + "\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise BenchError(f"ngspice ended during: {'; '.join(commands) or 'loading'}; see {self.log.name}")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line.rstrip())
+        self.log.flush()
+        bad = [line for line in lines if _is_error(line)]
+        if bad:
+            raise BenchError(f"ngspice: {'; '.join(bad[:3])}")
+        return lines
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait()
+        self.log.close()
+
+
+def _is_error(line):
+    lower = line.lower()
+    text = lower.split("->", 1)[-1].strip()
+    return (text.startswith("error") or "timestep too small" in lower or "singular matrix" in lower
+            or "could not find a valid modelname" in lower or "no such vector" in lower)
+
+
+def fail(message):
+    """Report a failed bench and exit non-zero."""
+    print(f"bench failed: {message}", file=sys.stderr, flush=True)
+    sys.exit(1)
+
+
+# Whole-chain decks for command benches
+
+TANK_START = """* start near full amplitude
+.param tank_cm={0.5*vdd}
+.ic v(xdut.tank_p)={tank_cm+0.04} v(xdut.tank_n)={tank_cm-0.04}
+.options method=gear reltol=1e-4
+"""
+
+
+def chain_deck(env, title, saves):
+    """The whole IP in the testbench fixture, code 0 and tune 0 until altered."""
+    return preamble(env, title) + "\n".join([
+        ".param bit3=0 bit2=0 bit1=0 bit0=0 tune=0",
+        ".include benches/fixture.spice",
+        TANK_START,
+        ".save " + " ".join(saves),
+        ".end",
+        "",
+    ])
+
+
+def setting(code, tune, vdd):
+    """alter commands for a trim code and a tuning voltage."""
+    if not 0 <= code <= 15:
+        raise BenchError(f"trim code {code} out of range")
+    commands = [f"alter vtrim{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(4)]
+    return commands + [f"alter vtune_source dc={tune}"]
