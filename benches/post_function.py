@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from helquad import measure  # noqa: E402
 
-COLUMNS = ["i_out", "q_out", "i_lim", "q_lim", "tank", "buffer", "tail", "supply"]
+COLUMNS = ["i_out", "q_out", "i_lim", "q_lim", "tank", "buffer", "tail", "supply", "tail_mid"]
 WINDOW_CYCLES = 10
 
 
@@ -30,6 +30,7 @@ def main():
         swing_i = measure.swing(time, i_out, start)
         swing_q = measure.swing(time, q_out, start)
         tail = wave["tail"][1][time >= start]
+        tail_mid = wave["tail_mid"][1][time >= start]
         supply = -wave["supply"][1][time >= start]
     except measure.MeasureError as error:
         print(f"post_function: {error}", file=sys.stderr)
@@ -46,7 +47,8 @@ def main():
     print(f"buffer_peak_v = {abs(buffer[1]):.4f}")
     print(f"buffer_hd3_pct = {100 * abs(buffer[3]) / abs(buffer[1]):.3f}")
     print(f"ppf_out_peak_mv = {1e3 * abs(limiter[1]) / 2:.2f}")
-    print(f"tail_vds_min_v = {float(tail.min()):.4f}")
+    print(f"tail_cascode_vds_min_v = {float((tail - tail_mid).min()):.4f}")
+    print(f"tail_mirror_vds_min_v = {float(tail_mid.min()):.4f}")
     print(f"idd_run_ma = {1e3 * float(supply.mean()):.3f}")
     return 0
 

@@ -9,9 +9,11 @@ from helquad import measure, spicebench  # noqa: E402
 
 TARGETS_GHZ = (2.400, 2.442, 2.4835)
 TOLERANCE_GHZ = 0.002
-SEARCH_RUN = "tran 1p 8n 0 1p"
-SEARCH_SETTLED = 4e-9
-FINAL_RUN = "tran 1p 24n 0 1p"
+# The bias settles from its resting point over about 30 ns once the tank swings, so every
+# frequency is read after 30 ns. Search runs take a 2 ps step, which reads about 0.5 MHz low.
+SEARCH_RUN = "tran 2p 40n 29n 2p"
+SEARCH_SETTLED = 30e-9
+FINAL_RUN = "tran 1p 40n 28n 1p"
 WINDOW_CYCLES = 10
 MAX_CODE_MOVES = 4
 MAX_TUNE_STEPS = 10
@@ -32,7 +34,7 @@ class Search:
         key = (code, round(tune, 6))
         if key not in self.seen:
             name = f"search_{len(self.seen):03d}.txt"
-            self.session.send(spicebench.setting(code, tune, self.env["vdd"])
+            self.session.send(spicebench.setting(code, tune)
                               + [SEARCH_RUN, f"wrdata {name} v(xdut.tank_p)-v(xdut.tank_n)", "destroy all"])
             time, tank = measure.read_wrdata(self.env["dir"] / name, ["tank"])["tank"]
             self.seen[key] = measure.frequency(time, tank, start=SEARCH_SETTLED) / 1e9
@@ -85,7 +87,7 @@ def main():
             print(f"searching {target} GHz", flush=True)
             code, tune = search.trim(target)
             name = f"final_{target:.4f}.txt"
-            session.send(spicebench.setting(code, tune, env["vdd"]) + [FINAL_RUN, (
+            session.send(spicebench.setting(code, tune) + [FINAL_RUN, (
                 f"wrdata {name} v(ip)-v(in) v(qp)-v(qn) v(xdut.xcore.p0)-v(xdut.xcore.p180) "
                 "v(xdut.xcore.p90)-v(xdut.xcore.p270)"), "destroy all"])
             wave = measure.read_wrdata(env["dir"] / name, ["i_out", "q_out", "i_lim", "q_lim"])

@@ -10,7 +10,7 @@ helquad startup: tank released with a 1 mV imbalance
 .ic v(xdut.tank_p)={tank_cm+0.5m} v(xdut.tank_n)={tank_cm-0.5m}
 
 .options method=gear reltol=1e-4
-.save v(xdut.tank_p) v(xdut.tank_n) v(xdut.vco_tail)
+.save v(xdut.tank_p) v(xdut.tank_n) v(xdut.vco_tail) v(xdut.xbias.vco_mid)
 
 .control
 op
@@ -19,6 +19,6 @@ echo "tank_cm_v = $&cm"
 alterparam tank_cm = $&cm
 reset
 tran 4p 320n 0 4p
-wrdata startup.txt v(xdut.tank_p)-v(xdut.tank_n) v(xdut.vco_tail)
+wrdata startup.txt v(xdut.tank_p)-v(xdut.tank_n) v(xdut.vco_tail) v(xdut.xbias.vco_mid)
 .endc
 .end

@@ -3,11 +3,17 @@ helquad supply: average supply current while running
 .include benches/chain.spice
 
 .control
-run
-* average over the last 10 cycles
-meas tran last_rise when v(ip,in)=0 rise=last
-let window_start = last_rise - 10/2.442e9
-meas tran supply_avg avg i(vsupply) from=window_start to=last_rise
+* release from the balanced common mode
+op
+let tank_cm_found = 0.5*(v(xdut.tank_p)+v(xdut.tank_n))
+alterparam tank_cm = $&tank_cm_found
+reset
+tran 1p 24n 0 1p
+* average over the last 10 whole cycles
+let i_diff = v(ip)-v(in)
+meas tran rise_40 when i_diff=0 rise=40
+meas tran rise_50 when i_diff=0 rise=50
+meas tran supply_avg avg i(vsupply) from=$&rise_40 to=$&rise_50
 let idd = -1000*supply_avg
 echo "idd_ma = $&idd"
 .endc

@@ -7,8 +7,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from helquad import measure, spicebench  # noqa: E402
 
-RUN = "tran 1p 8n 0 1p"
-SETTLED = 4e-9
+# The bias settles from its resting point over about 30 ns once the tank swings, so the frequency is
+# read from the last 10 ns only. A 2 ps step reads about 0.5 MHz low against 1 ps.
+RUN = "tran 2p 40n 29n 2p"
+SETTLED = 30e-9
 
 
 def main():
@@ -22,7 +24,7 @@ def main():
             ends = []
             for tune in (0.0, vdd):
                 name = f"tune_{code:02d}_{'high' if tune else 'low'}.txt"
-                session.send(spicebench.setting(code, tune, vdd) + [RUN, f"wrdata {name} v(xdut.tank_p)-v(xdut.tank_n)",
+                session.send(spicebench.setting(code, tune) + [RUN, f"wrdata {name} v(xdut.tank_p)-v(xdut.tank_n)",
                                                                     "destroy all"])
                 time, tank = measure.read_wrdata(env["dir"] / name, ["tank"])["tank"]
                 ends.append(measure.frequency(time, tank, start=SETTLED) / 1e9)

@@ -2,7 +2,7 @@
 
 * Input coupling and first inverter, self-biased through fb
 .subckt helquad_limiter_front vdd vss in d fb
-xcc in gate sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 $ 120 fF, over 4x the first gate
+xcc in gate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2 $ 140 fF, 4x the first gate at low cap
 xrf1 fb rfb vss sky130_fd_pr__res_high_po w=0.35 l=24.5 $ 2 x 25 kohm, loop pole far below 2.4 GHz
 xrf2 rfb gate vss sky130_fd_pr__res_high_po w=0.35 l=24.5
 xn1 d gate vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 1.5 units, fanout 0.67 for gain

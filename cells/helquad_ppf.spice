@@ -3,7 +3,7 @@
 .subckt helquad_ppf in_p in_n ref p0 p90 p180 p270 vss
 
 * stage 1 resistors, 3 x 500 ohm each
-xr1_0a in_p r1_0a vss sky130_fd_pr__res_high_po w=2.85 l=3.13
+xr1_0a in_p r1_0a vss sky130_fd_pr__res_high_po w=2.85 l=3.13 $ 500 ohm unit, head included, w for matching
 xr1_0b r1_0a r1_0b vss sky130_fd_pr__res_high_po w=2.85 l=3.13
 xr1_0c r1_0b m0 vss sky130_fd_pr__res_high_po w=2.85 l=3.13
 xr1_90a ref r1_90a vss sky130_fd_pr__res_high_po w=2.85 l=3.13
@@ -17,7 +17,7 @@ xr1_270b r1_270a r1_270b vss sky130_fd_pr__res_high_po w=2.85 l=3.13
 xr1_270c r1_270b m270 vss sky130_fd_pr__res_high_po w=2.85 l=3.13
 
 * stage 1 capacitors, 7 x 8.2 fF each (pole 1.85 GHz)
-xc1_0_1 m0 ref sky130_fd_pr__cap_mim_m3_1 w=1.875 l=1.875
+xc1_0_1 m0 ref sky130_fd_pr__cap_mim_m3_1 w=1.875 l=1.875 $ 8.2 fF unit, 7:4 sets the stagger
 xc1_0_2 m0 ref sky130_fd_pr__cap_mim_m3_1 w=1.875 l=1.875
 xc1_0_3 m0 ref sky130_fd_pr__cap_mim_m3_1 w=1.875 l=1.875
 xc1_0_4 m0 ref sky130_fd_pr__cap_mim_m3_1 w=1.875 l=1.875
@@ -54,7 +54,7 @@ cw180 m180 vss 2f
 cw270 m270 vss 2f
 
 * stage 2 resistors, 3 x 500 ohm each
-xr2_0a m0 r2_0a vss sky130_fd_pr__res_high_po w=2.85 l=3.13
+xr2_0a m0 r2_0a vss sky130_fd_pr__res_high_po w=2.85 l=3.13 $ same unit as stage 1
 xr2_0b r2_0a r2_0b vss sky130_fd_pr__res_high_po w=2.85 l=3.13
 xr2_0c r2_0b p0 vss sky130_fd_pr__res_high_po w=2.85 l=3.13
 xr2_90a m90 r2_90a vss sky130_fd_pr__res_high_po w=2.85 l=3.13
@@ -68,7 +68,7 @@ xr2_270b r2_270a r2_270b vss sky130_fd_pr__res_high_po w=2.85 l=3.13
 xr2_270c r2_270b p270 vss sky130_fd_pr__res_high_po w=2.85 l=3.13
 
 * stage 2 capacitors, 4 x 8.2 fF each (pole 3.23 GHz)
-xc2_0_1 p0 m90 sky130_fd_pr__cap_mim_m3_1 w=1.875 l=1.875
+xc2_0_1 p0 m90 sky130_fd_pr__cap_mim_m3_1 w=1.875 l=1.875 $ same unit as stage 1
 xc2_0_2 p0 m90 sky130_fd_pr__cap_mim_m3_1 w=1.875 l=1.875
 xc2_0_3 p0 m90 sky130_fd_pr__cap_mim_m3_1 w=1.875 l=1.875
 xc2_0_4 p0 m90 sky130_fd_pr__cap_mim_m3_1 w=1.875 l=1.875

@@ -130,7 +130,7 @@ def fail(message):
 # Whole-chain decks for command benches
 
 TANK_START = """* start near full amplitude
-.param tank_cm={0.5*vdd}
+.param tank_cm={0.75*vdd}
 .ic v(xdut.tank_p)={tank_cm+0.04} v(xdut.tank_n)={tank_cm-0.04}
 .options method=gear reltol=1e-4
 """
@@ -148,9 +148,15 @@ def chain_deck(env, title, saves):
     ])
 
 
-def setting(code, tune, vdd):
-    """alter commands for a trim code and a tuning voltage."""
+def setting(code, tune):
+    """Commands that set a trim code and a tuning voltage and restart the tank from its balanced point.
+
+    The tank's common mode is read from an operating point and written into the .ic, so the run starts
+    with no common-mode step, which would otherwise drift the AC-coupled varactor and buffer gates.
+    """
     if not 0 <= code <= 15:
         raise BenchError(f"trim code {code} out of range")
-    commands = [f"alter vtrim{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(4)]
-    return commands + [f"alter vtune_source dc={tune}"]
+    bits = [f"alterparam bit{bit}={code >> bit & 1}" for bit in range(4)]
+    return bits + [f"alterparam tune={tune}", "reset", "op",
+            "let tank_cm_found = 0.5*(v(xdut.tank_p)+v(xdut.tank_n))",
+            "alterparam tank_cm = $&tank_cm_found", "reset"]

@@ -5,6 +5,8 @@ helquad core quadrature, buffer stand-in drive
 * supply and reference
 vdd vdd 0 {vdd}
 vref ppf_ref 0 {vcm}
+
+* frequency, read back in .control as @vfreq[dc]
 vfreq fmark 0 {freq}
 
 * buffer stand-in, 0.35 V peak differential through 300 ohm a side

@@ -8,19 +8,19 @@ vddc vddc 0 {vdd}
 vddd vddd 0 {vdd}
 vdde vdde 0 {vdd}
 
-* Each source sits behind the filter's output impedance at 2.442 GHz
-* (885 ohm in series with 71 fF). Amplitudes are set from an AC run.
+* Each source sits behind the filter's output impedance at 2.442 GHz,
+* 1.83 kohm in parallel with 37 fF. Amplitudes are set from an AC run.
 vsa sa 0 sin(0 0.05 {freq}) ac 1
 vsb sb 0 sin(0 0.05 {freq})
 vsc sc 0 sin(0 0.025 {freq})
-rsa sa ta 885
-csa ta ina 71f
-rsb sb tb 885
-csb tb inb 71f
-rsc sc tc 885
-csc tc inc 71f
-rsd sa td 885
-csd td ind 71f
+rsa sa ina 1.83k
+csa ina 0 37f
+rsb sb inb 1.83k
+csb inb 0 37f
+rsc sc inc 1.83k
+csc inc 0 37f
+rsd sa ind 1.83k
+csd ind 0 37f
 
 * Signoff inlines only the listed cells that a deck instantiates, so an
 * unpowered core is placed to bring in the limiter's subcircuits.
@@ -55,11 +55,11 @@ cle oute 0 30f
 * set the source amplitudes from the small-signal gain to the gate
 ac lin 1 2.442e9 2.442e9
 let gain = mag(v(xa.xfront.gate))
-let amp40 = 0.04/gain[0]
+let amp40 = 0.04/gain
 let amp45 = amp40*10^(1/20)
 let amp20 = amp40/2
 let ratio = mag(v(xe.xfront.gate)/v(ine))
-let cc_over_gate = ratio[0]/(1 - ratio[0])
+let cc_over_gate = ratio/(1 - ratio)
 echo "cc_over_gate = $&cc_over_gate"
 alter @vsa[sin] = [ 0 $&amp40 2.442e9 ]
 alter @vsb[sin] = [ 0 $&amp45 2.442e9 ]

@@ -32,13 +32,14 @@ rgn bufg_n 0 20k
 * shorts the tank at DC, so an .ic across it would start a 130 mA coil current.
 ikick tank_n tank_p pwl(0 0 10p 20m 40p 20m 50p 0)
 
-.save v(tank_p) v(tank_n) v(tail)
+.save v(tank_p) v(tank_n) v(tail) v(xbank.a3)
 .csparam vsup={vdd}
 
 .control
   let ncode = 16
   let fv0 = vector(16)
   let fv1 = vector(16)
+  let ov = vector(15)
   let code = 0
   let side = 0
   let vt = 0
@@ -58,6 +59,11 @@ ikick tank_n tank_p pwl(0 0 10p 20m 40p 20m 50p 0)
   let h1 = 0
   let h3 = 0
   let hd3 = 0
+  let apk = 0
+  let alo = 10
+  let tpk = 0
+  let snow = 0
+  let smin = 1e3
 
   * sweep every code at vtune = 0 and vtune = vdd
   while code lt ncode
@@ -79,6 +85,20 @@ ikick tank_n tank_p pwl(0 0 10p 20m 40p 20m 50p 0)
       let fnow = 10e-9/(mc2 - mc1)
       let amp = (mhi - mlo)/2
       let vtl = mtail
+      meas tran mapk max v(xbank.a3) from=4n to=12n
+      meas tran mtpk max v(tank_p) from=4n to=12n
+      meas tran malo min v(xbank.a3) from=4n to=12n
+      if mapk gt apk
+        let apk = mapk
+      end
+      if code lt 8
+        if malo lt alo
+          let alo = malo
+        end
+      end
+      if mtpk gt tpk
+        let tpk = mtpk
+      end
       if side eq 0
         let fv0[code] = fnow
       else
@@ -95,7 +115,12 @@ ikick tank_n tank_p pwl(0 0 10p 20m 40p 20m 50p 0)
   let code = 0
   while code lt ncode - 1
     let onow = 1e3*(fv0[code+1] - fv1[code])
-    echo "progress: overlap codes $&code and next $&onow MHz"
+    let ov[code] = onow
+    let snow = (fv0[code] - fv1[code])/(fv0[code] - fv0[code+1])
+    echo "progress: overlap codes $&code and next $&onow MHz, varactor span $&snow steps"
+    if snow lt smin
+      let smin = snow
+    end
     if onow lt omin
       let omin = onow
       let ocode = code
@@ -147,9 +172,19 @@ ikick tank_n tank_p pwl(0 0 10p 20m 40p 20m 50p 0)
   echo "f_c8_mid_ghz = $&fmid"
   echo "overlap_min_mhz = $&omin"
   echo "overlap_min_code = $&ocode"
+  let o0 = ov[0]
+  let o7 = ov[7]
+  let o14 = ov[14]
+  echo "overlap_c0_mhz = $&o0"
+  echo "overlap_c7_mhz = $&o7"
+  echo "overlap_c14_mhz = $&o14"
+  echo "span_min_steps = $&smin"
   echo "amp_c8_mid_v = $&amid"
   echo "tail_c8_mid_v = $&tmid"
   echo "h1_c8_mid_v = $&h1"
   echo "hd3_c8_mid_pct = $&hd3"
+  echo "bank_off_peak_v = $&apk"
+  echo "bank_off_low_v = $&alo"
+  echo "tank_peak_v = $&tpk"
 .endc
 .end
