@@ -110,8 +110,12 @@ def main():
     finally:
         session.close()
 
-    print(f"phase_error_max_deg = {abs(measure.worst(error for error, _, _ in results)):.4f}")
-    print(f"imbalance_max_db = {abs(measure.worst(imbalance for _, imbalance, _ in results)):.4f}")
+    worst_error = measure.worst(error for error, _, _ in results)
+    worst_imbalance = measure.worst(imbalance for _, imbalance, _ in results)
+    print(f"phase_error_max_deg = {abs(worst_error):.4f}")
+    print(f"imbalance_max_db = {abs(worst_imbalance):.4f}")
+    print(f"phase_error_worst_signed_deg = {worst_error:.4f}")
+    print(f"imbalance_worst_signed_db = {worst_imbalance:.4f}")
     print(f"swing_min_mv = {1e3 * measure.least(swing for _, _, swing in results):.1f}")
     return 0
 
