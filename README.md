@@ -18,7 +18,30 @@ helquad is the 2.4 GHz quadrature LO source of a low-power SKY130 radio. A compl
 
 ## Results
 
-RESULTS_TABLE
+The table is the specification table of `signoff run signoff/helquad.toml` on this revision (schematic with estimated wire loads at four corners: tt at 1.8 V and 27 C, ss_cold at 1.62 V and -40 C, ss_hot at 1.62 V and 125 C with high passives, ff_cold at 1.98 V and -40 C with low passives). No layout is extracted yet, so every figure comes from the schematic. The verdict of that run is SIGNOFF OPEN: the mismatch row is missed and the model row has no bench, and both stand in signoff/pending with the parts not yet built. The last three rows are the project's own, which hold the signed figures to both limits.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Quadrature phase error, mid code and mid tune, typical | at most 3 | 0.9494 | deg | tt | 0.9494 | 0.9494 | met on the schematic |
+| Quadrature phase error, mid code and mid tune, every corner | at most 3 | 1.7095 | deg | ss_cold | 0.9494 | 1.7095 | met on the schematic |
+| Lowest frequency, code 15 and tune at its low end | at most 2.4 | 2.3194 | GHz | ff_cold | 2.1333 | 2.3194 | met on the schematic |
+| Highest frequency, code 0 and tune at its high end | at least 2.4835 | 2.5364 | GHz | ss_hot | 2.5364 | 2.7631 | met on the schematic |
+| Least overlap of adjacent codes' tuning ranges | at least 0 | 22.9 | MHz | ss_hot | 22.9 | 30.69 | met on the schematic |
+| Quadrature phase error at 2.400, 2.442 and 2.4835 GHz | at most 3 | 1.9715 | deg | ss_hot | 0.879 | 1.9715 | met on the schematic |
+| I/Q amplitude imbalance at the limiter inputs | at most 1 | 0.3522 | dB | ff_cold | 0.0893 | 0.3522 | met on the schematic |
+| Peak differential output of each pair, 30 fF on each output | at least 600 | 1736.4 | mV | ss_hot | 1736.4 | 2114.9 | met on the schematic |
+| Signed quadrature phase error, mean -/+ 3 sigma under mismatch | at least -5, at most 5 | -6.6333 | deg | tt, 3sigma of 30 samples | -6.6333 | 4.7098 | missed on the schematic |
+| Time to 90% of final amplitude from a 1 mV imbalance | at most 100 | 2.107 | ns | ss_cold | 2.107 | 2.107 | met on the schematic |
+| Supply ramp to full-swing quadrature outputs, self-biased limiters included | at most 1000 | 141.79 | ns | ss_hot | 111.38 | 141.79 | met on the schematic |
+| Phase margin of the limiter's self-bias feedback loop | at least 45 | 80.339 | deg | ss_cold | 80.339 | 97.017 | met |
+| Supply current while running, 1.8 V and 27 C | at most 12 | 8.991 | mA | tt | 8.991 | 8.991 | met on the schematic |
+| Model phase error against the extracted transistors | at most 0.5 |  | deg |  |  |  | not measured |
+| Phase noise at 1 MHz offset, Leeson estimate from .noise | at most -112 |  | dBc/Hz |  |  |  | not measured (stretch) |
+| Signed quadrature phase error, mid code and mid tune | at least -3, at most 3 | 1.7095 | deg | ss_cold | -0.9572 | 1.7095 | met on the schematic |
+| Signed phase error of largest magnitude at 2.400, 2.442 and 2.4835 GHz | at least -3, at most 3 | 1.9715 | deg | ss_hot | -0.9523 | 1.9715 | met on the schematic |
+| Signed imbalance of largest magnitude at the limiter inputs | at least -1, at most 1 | 0.3522 | dB | ff_cold | -0.3376 | 0.3522 | met on the schematic |
+
+The limiter_loop deck opens the loop inside the limiter, so it includes the limiter's schematic itself and signoff shows its row as met with no view named. It is a schematic figure as well.
 
 ## Ports
 
