@@ -18,7 +18,7 @@ helquad is the 2.4 GHz quadrature LO source of a low-power SKY130 radio. A compl
 
 ## Results
 
-The table is the specification table of `signoff run signoff/helquad.toml` on this revision (schematic with estimated wire loads at four corners: tt at 1.8 V and 27 C, ss_cold at 1.62 V and -40 C, ss_hot at 1.62 V and 125 C with high passives, ff_cold at 1.98 V and -40 C with low passives). No layout is extracted yet, so every figure comes from the schematic. The verdict of that run is SIGNOFF OPEN: the mismatch row is missed and the model row has no bench, and both stand in signoff/pending with the parts not yet built. The last three rows are the project's own, which hold the signed figures to both limits.
+The table is the specification table of `signoff run signoff/helquad.toml` on this revision, as .ci/run ran it on 8 cores on 2026-12-23 (schematic with estimated wire loads at four corners: tt at 1.8 V and 27 C, ss_cold at 1.62 V and -40 C, ss_hot at 1.62 V and 125 C with high passives, ff_cold at 1.98 V and -40 C with low passives). No layout is extracted yet, so every figure comes from the schematic. The verdict of that run is SIGNOFF OPEN: the mismatch row is missed and the model row has no bench, and both stand in signoff/pending with the parts not yet built. The last three rows are the project's own, which hold the signed figures to both limits.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
