@@ -50,24 +50,6 @@ def preamble(env, title):
     ])
 
 
-def run(env, name, deck):
-    """Run one deck in the bench folder and return its log; a run with any error fails."""
-    folder = env["dir"]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    path = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    path.write_text(deck)
-    print(f"running {path.name} at {env['corner']}", flush=True)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    text = result.stdout + result.stderr
-    bad = [line for line in text.splitlines() if _is_error(line)]
-    if result.returncode != 0 or bad:
-        raise BenchError(f"{path.name} failed (exit {result.returncode}): {'; '.join(bad[:3]) or 'see ' + str(log)}")
-    return text
-
-
 class Session:
     """One ngspice process in pipe mode, so a search parses the circuit once and runs it many times."""
 
