@@ -24,11 +24,28 @@ rtrim0 trim0_pin trim0 1k
 .ic v(xdut.tank_p)=0.5m v(xdut.tank_n)=-0.5m
 
 .options method=gear reltol=1e-4
-.save v(ip) v(in) v(qp) v(qn)
+.save v(ip) v(in) v(qp) v(qn) v(vdd)
+
+* self-biased gates, inverters 1 and 2 of each limiter
+* The extracted core names nested nets with underscores where the schematic
+* has dots, so both forms are saved. A missing node is not an error in .save.
+.save v(xdut.xcore.xlim0.xfront.gate) v(xdut.xcore.xlim90.xfront.gate)
+.save v(xdut.xcore.xlim180.xfront.gate) v(xdut.xcore.xlim270.xfront.gate)
+.save v(xdut.xcore.xlim0.xsecond.gate) v(xdut.xcore.xlim90.xsecond.gate)
+.save v(xdut.xcore.xlim180.xsecond.gate) v(xdut.xcore.xlim270.xsecond.gate)
+.save v(xdut.xcore.xlim0_xfront_gate) v(xdut.xcore.xlim90_xfront_gate)
+.save v(xdut.xcore.xlim180_xfront_gate) v(xdut.xcore.xlim270_xfront_gate)
+.save v(xdut.xcore.xlim0_xsecond_gate) v(xdut.xcore.xlim90_xsecond_gate)
+.save v(xdut.xcore.xlim180_xsecond_gate) v(xdut.xcore.xlim270_xsecond_gate)
 .tran 4p 400n 0 4p
 
 .control
 run
 wrdata powerup.txt v(ip)-v(in) v(qp)-v(qn)
+
+* write the supply and the gates with their names, one time column
+set wr_vecnames
+set wr_singlescale
+wrdata powerup_bias.txt all
 .endc
 .end

@@ -9,11 +9,12 @@ from helquad import measure, spicebench  # noqa: E402
 
 TARGETS_GHZ = (2.400, 2.442, 2.4835)
 TOLERANCE_GHZ = 0.002
-# The bias settles from its resting point over about 30 ns once the tank swings, so every
-# frequency is read after 30 ns. Search runs take a 2 ps step, which reads about 0.5 MHz low.
-SEARCH_RUN = "tran 2p 40n 29n 2p"
-SEARCH_SETTLED = 30e-9
-FINAL_RUN = "tran 1p 40n 28n 1p"
+# The search reads frequency from 26 ns, within 0.8 MHz of its value at 34 ns at every corner, with a
+# 2 ps step that reads about 0.5 MHz low, so it stops within 0.5 MHz of the target. Phase error
+# settles with a time constant near 7 ns at ss_cold, so the final run reads the last cycles of 34 ns.
+SEARCH_RUN = "tran 2p 30n 26n 2p"
+SEARCH_SETTLED = 26e-9
+FINAL_RUN = "tran 1p 34n 26n 1p"
 WINDOW_CYCLES = 10
 MAX_CODE_MOVES = 4
 MAX_TUNE_STEPS = 10
@@ -67,7 +68,7 @@ class Search:
             tune = tune_a + (target - freq_a) * (tune_b - tune_a) / (freq_b - freq_a)
             tune = min(max(tune, min(tune_a, tune_b) + 1e-3), max(tune_a, tune_b) - 1e-3)
             found = self.frequency(code, tune)
-            if abs(found - target) <= TOLERANCE_GHZ / 2:
+            if abs(found - target) <= TOLERANCE_GHZ / 4:
                 return tune
             if (found - target) * (freq_a - target) > 0:
                 left = (tune, found)

@@ -7,10 +7,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from helquad import measure, spicebench  # noqa: E402
 
-# The bias settles from its resting point over about 30 ns once the tank swings, so the frequency is
-# read from the last 10 ns only. A 2 ps step reads about 0.5 MHz low against 1 ps.
-RUN = "tran 2p 40n 29n 2p"
-SETTLED = 30e-9
+# The frequency comes within 1.6 MHz of its value at 34 ns by 10 ns after the kick at every corner, once
+# the tail's cascode gate has nearly settled. A 2 ps step reads about 0.5 MHz low against 1 ps.
+RUN = "tran 2p 14n 9n 2p"
+SETTLED = 10e-9
 
 
 def main():

@@ -3,15 +3,16 @@
 .subckt helquad_bias vdd vss iref vco_tail buf_tail buf_vg ppf_ref
 
 * self-biased cascode reference
-* The reference current drops across xrset, so the iref pin is the cascode gate and every bottom device
-* runs at about iref * Rset (0.15 V), just above its Vdsat at ss and -40 C. No start-up circuit is
+* The reference current drops across xrset, so the iref pin is the reference's cascode gate and every
+* bottom device runs at about iref * Rset (0.15 V), just above its Vdsat at ss and -40 C. No start-up circuit is
 * needed because iref forces every branch and no loop can hold a zero-current state.
 xrset iref gate vss sky130_fd_pr__res_high_po w=1 l=10 $ 3.6k, bottom Vds
 xmrc gate iref ref_mid vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ unit, 2.5 uA/um
 xmrb ref_mid gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ unit, 2.5 uA/um
 
+
 * VCO tail, 40 units
-xmvc vco_tail iref vco_mid vss sky130_fd_pr__nfet_01v8 w=800 l=0.25 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8 $ Vdsat 60 mV at ss_cold
+xmvc vco_tail casc_gate vco_mid vss sky130_fd_pr__nfet_01v8 w=800 l=0.25 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8 $ Vdsat 60 mV at ss_cold
 xmvb vco_mid gate vss vss sky130_fd_pr__nfet_01v8 w=800 l=0.25 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8 $ Vdsat 60 mV at ss_cold
 
 * buffer tail, 60 units
@@ -23,6 +24,16 @@ xmsc pmos_gate iref sink_mid vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=2 ad=2.9
 xmsb sink_mid gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ unit
 xmpd pmos_gate pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ low Vdsat at 0.37 V of Vsd
 xmpo buf_vg pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ matches xmpd
+xmpc casc_gate pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=13.05 pd=82.32 ps=92.61 $ 4x xmpd, 200 uA for a low-impedance gate
+
+* VCO cascode gate
+* A replica of the reference at four times its current drives the tail's cascode gate, and 2.5 pF
+* holds it. On the iref pin the tail's 2nd harmonic pumped the gate by 46 mV over 8 ns.
+xrcas casc_gate casc_low vss sky130_fd_pr__res_high_po w=4 l=10 $ 900 Ohm, same drop as xrset
+xmcc casc_low casc_gate casc_mid vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=13.05 pd=82.32 ps=92.61 $ 4 units
+xmcb casc_mid casc_low vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=13.05 pd=82.32 ps=92.61 $ 4 units
+xccas1 casc_gate vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 2.5 pF in all
+xccas2 casc_gate vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * buffer gate bias
 * xmrep runs near the current density of the buffer's input devices. xrrep carries thirty times

@@ -10,10 +10,4 @@ xlim0 vdd vss p0 in helquad_limiter
 xlim90 vdd vss p90 qn helquad_limiter
 xlim180 vdd vss p180 ip helquad_limiter
 xlim270 vdd vss p270 qp helquad_limiter
-
-* estimated wire load, filter outputs to limiters
-cw0 p0 vss 5f
-cw90 p90 vss 5f
-cw180 p180 vss 5f
-cw270 p270 vss 5f
 .ends helquad_core

@@ -8,8 +8,8 @@ xmn_p tank_p tank_n tail tail sky130_fd_pr__nfet_01v8_lvt w=375 l=0.35 nf=75 ad=
 xmn_n tank_n tank_p tail tail sky130_fd_pr__nfet_01v8_lvt w=375 l=0.35 nf=75 ad=55.1 as=55.1 pd=402 ps=402  $ 0.65 V at 1 mA, ss_cold
 
 * cross-coupled PMOS pair
-xmp_p tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=128 ad=92.8 as=94.25 pd=677.1 ps=687.7  $ 0.64 V at 1 mA, ss_cold
-xmp_n tank_n tank_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=128 ad=92.8 as=94.25 pd=677.1 ps=687.7  $ 0.64 V at 1 mA, ss_cold
+xmp_p tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=96 ad=69.6 as=71.05 pd=507.8 ps=518.4  $ 0.67 V at 1 mA, ss_cold; 640 um left the tank below 0.5 V at ff, 125 C
+xmp_n tank_n tank_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=96 ad=69.6 as=71.05 pd=507.8 ps=518.4  $ 0.67 V at 1 mA, ss_cold; 640 um left the tank below 0.5 V at ff, 125 C
 
 * varactor coupling
 xcc_p tank_p gate_p sky130_fd_pr__cap_mim_m3_1 w=23.75 l=23.75  $ 3x varactor maximum
@@ -24,8 +24,8 @@ xvar_p vtune gate_p vtune vdd sky130_fd_pr__pfet_01v8 w=98 l=0.5 nf=20 ad=14.21 
 xvar_n vtune gate_n vtune vdd sky130_fd_pr__pfet_01v8 w=98 l=0.5 nf=20 ad=14.21 as=15.63 pd=103.8 ps=114.2  $ span 2 LSB at ss_cold
 
 * fixed tank capacitor, plates reversed for symmetry
-xcf_a tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0  $ code 0 at 2.65 GHz, tt
-xcf_b tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0  $ code 0 at 2.65 GHz, tt
+xcf_a tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0  $ code 0 at 2.74 GHz, tt
+xcf_b tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0  $ code 0 at 2.74 GHz, tt
 
 * estimated wire load of the tank nets
 c_wire_p tank_p vss 15f

@@ -93,3 +93,101 @@ no covering run yet.
        error is wrapped to +/-180 degrees first, so Q leading I reads 180. Only the mismatch figure
        stays signed.
      - tests/test_measure.py (signed errors, Q leading, worst of both orders)
+
+Review of the revision after the first cut
+------------------------------------------
+
+The first cut's netlists, waveforms and block results were read at the typical corner and the plan
+was revised: inverter 2 of each limiter AC-coupled and self-biased, a decoupled cascode gate for the
+VCO tail, an AM-to-PM budget and a start-up kick put in as charge. The revision was checked against
+the specification, the plan and the first cut's results by a reader who had no part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The drop from the filter outputs' phase to the limiter outputs' was read as AM-to-PM alone.
+       Most of it is the tank's 3rd harmonic, which the limiter's front end removes, so a model that
+       adds an amplitude-only delay to the filter crossings is about 1 degree off.
+     - Blocks the model
+     - The limiter bench prints its transfer from input to inverter 2's gate at f0, 3 f0 and 5 f0.
+     - limiter_drive at four corners (transfer_f0, _3f0 and _5f0, in dB and degrees). The model's
+       use of it is *open* until the model exists.
+   * - R13
+     - AM-to-PM times the filter's imbalance was budgeted at 0.3 degree but gives up to 0.7 degree.
+     - Risk
+     - The term is budgeted as each corner's imbalance times its AM-to-PM, at most 0.8 degree inside
+       the 1.5 degree total, with no current added for it.
+     - The design notes' split of phase error by term at each corner; quadrature row.
+   * - R14
+     - With inverter 2 AC-coupled, the offset moves to inverter 3, the smallest device pair.
+     - Risk
+     - Inverter 3 grown to one unit, the size of the first cut's first DC-coupled receiver. The
+       reconciliation of chain delay with the whole IP is in the record of attempts on the mismatch row.
+     - limiter_mismatch block bench (outside CI); mismatch row; the 30-sample run at ss_cold
+       (`make mismatch-ss-cold`, outside CI).
+   * - R15
+     - A 45 fF coupling capacitor is only 2 to 2.5 times inverter 2's gate.
+     - Minor
+     - 8.2 um MIM (about 140 fF), at least 4.1 times the gate with Miller at every corner.
+     - limiter_drive prints both coupling ratios at every corner.
+   * - R16
+     - The limiter's AM-to-PM used falling edges only, so a duty-cycle change entered the figure
+       though it cancels in a differential crossing.
+     - Risk
+     - AM-to-PM is the mean of the rising and falling edge shifts, with the duty part printed apart,
+       and checked against the core.
+     - limiter_drive and core_edges at four corners (they agree within 5 %).
+   * - R17
+     - The VCO tail's cascode gate was the iref pin, which the tail's 2nd harmonic moved by 46 mV
+       with an 8 ns time constant, so frequency drifted for 30 ns.
+     - Risk
+     - Cascode gate on its own diode branch with 2.5 pF of MIM.
+     - The design notes' settling record; run lengths of the whole-chain benches; doc/cpu_budget.md.
+       The frequency settles within 1.6 MHz by 10 ns, not within 5 ns of full amplitude, so this
+       finding stays *partly open*.
+   * - R18
+     - The startup bench held the tank nodes 1 mV apart during the operating point, which leaves
+       0.33 mA in the coil.
+     - Minor
+     - A balanced operating point, then 2.1 fC of differential charge.
+     - startup row.
+
+The second self-bias loop (inverter 2, 50 kohm on about 170 fF) is measured with the first in the
+limiter_loop row, which prints both margins and is judged on the worse. The powerup row waits for
+every self-biased gate of both loops to settle.
+
+Drawn core
+----------
+
+Drawing the core changed the plan's matching, so the change is kept here with its case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The plan's layout split each 1.5 kohm leg into three segments interleaved about a common
+       centroid and spread the unit MIMs over a shared array with routing buses. Drawn that way, each
+       filter net carried 100 to 166 fF of wiring and each segment joint 4 to 6.6 fF. The filter output
+       fell from 52 to 11 mV and the core's phase error reached 3.76 degrees at ss_hot. In the
+       schematic, 10 fF on each stage 2 joint alone moves ss_hot from 1.02 to 3.21 degrees.
+     - Blocks
+     - Each leg is one res_high_po segment (w = 2.85 um, l = 11.96 um), so it has no joint. The filter
+       is drawn as four slices in the order 0, 90, 270, 180 with a dummy slice at each end, so each
+       pair of opposite phases is symmetric about the centre. Each capacitor is one column of unit
+       MIMs with its plates strapped directly, inside a ring of dummies. A gradient of 1 % a slice on
+       R and C moves the phase error by 0.06 degree in this order (0.43 degree in cyclic order).
+     - core_alone row of signoff/helquad_core.toml; tests/test_extracted_core.py (outputs within
+       0.1 fF); every whole-chain bench on the extracted core.

@@ -112,8 +112,7 @@ def fail(message):
 # Whole-chain decks for command benches
 
 TANK_START = """* start near full amplitude
-.param tank_cm={0.75*vdd}
-.ic v(xdut.tank_p)={tank_cm+0.04} v(xdut.tank_n)={tank_cm-0.04}
+ikick xdut.tank_n xdut.tank_p pwl(0 0 10p 15m 90p 15m 100p 0)
 .options method=gear reltol=1e-4
 """
 
@@ -131,14 +130,12 @@ def chain_deck(env, title, saves):
 
 
 def setting(code, tune):
-    """Commands that set a trim code and a tuning voltage and restart the tank from its balanced point.
+    """Commands that set a trim code and a tuning voltage.
 
-    The tank's common mode is read from an operating point and written into the .ic, so the run starts
-    with no common-mode step, which would otherwise drift the AC-coupled varactor and buffer gates.
+    The next run restarts from the balanced operating point with the charge kick of TANK_START, so the
+    AC-coupled varactor and buffer gates start where the operating point puts them.
     """
     if not 0 <= code <= 15:
         raise BenchError(f"trim code {code} out of range")
     bits = [f"alterparam bit{bit}={code >> bit & 1}" for bit in range(4)]
-    return bits + [f"alterparam tune={tune}", "reset", "op",
-            "let tank_cm_found = 0.5*(v(xdut.tank_p)+v(xdut.tank_n))",
-            "alterparam tank_cm = $&tank_cm_found", "reset"]
+    return bits + [f"alterparam tune={tune}", "reset"]

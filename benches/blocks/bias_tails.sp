@@ -42,7 +42,7 @@ let vds_cascode = v(vco_tail) - v(xbias.vco_mid)
 let margin_bottom = vds_bottom - @m.xbias.xmvb.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_cascode = vds_cascode - @m.xbias.xmvc.msky130_fd_pr__nfet_01v8[vdsat]
 let margin = 0.5*(margin_bottom + margin_cascode - abs(margin_bottom - margin_cascode))
-meas dc vmin when margin=0.05 rise=1
+let margin_best = vecmax(margin)
 meas dc ia find i(vvco) at=0.3
 meas dc ib find i(vvco) at=0.5
 meas dc ic find i(vvco) at=0.8
@@ -53,16 +53,26 @@ let bias_vco_ma_0v3 = -1e3*ia
 let bias_vco_ma_0v5 = -1e3*ib
 let bias_vco_ma_0v8 = -1e3*ic
 let bias_buf_ma = -1e3*ibuf
-let bias_vco_tail_min_v = vmin
 let bias_bottom_margin_0v3_mv = 1e3*mb
 let bias_cascode_margin_0v3_mv = 1e3*mc
 echo "bias_vco_ma_0v3 = $&bias_vco_ma_0v3"
 echo "bias_vco_ma_0v5 = $&bias_vco_ma_0v5"
 echo "bias_vco_ma_0v8 = $&bias_vco_ma_0v8"
 echo "bias_buf_ma = $&bias_buf_ma"
-echo "bias_vco_tail_min_v = $&bias_vco_tail_min_v"
 echo "bias_bottom_margin_0v3_mv = $&bias_bottom_margin_0v3_mv"
 echo "bias_cascode_margin_0v3_mv = $&bias_cascode_margin_0v3_mv"
+let bias_vco_margin_best_mv = 1e3*margin_best
+echo "bias_vco_margin_best_mv = $&bias_vco_margin_best_mv"
+
+* find the least tail voltage with 50 mV on both devices
+* A hot, slow corner with low passives can leave the bottom device short of 50 mV at every tail
+* voltage. The measure then runs only where the sweep reaches 50 mV, because a failed meas voids the
+* run, and the missing figure marks that corner.
+if margin_best > 0.05
+  meas dc vmin when margin=0.05 rise=1
+  let bias_vco_tail_min_v = vmin
+  echo "bias_vco_tail_min_v = $&bias_vco_tail_min_v"
+end
 
 * filter reference impedance at the carrier
 ac lin 1 2.442e9 2.442e9

@@ -25,14 +25,16 @@ cqn qn 0 30f
 + v(xcore.p0) v(xcore.p90) v(xcore.p180) v(xcore.p270)
 + v(xcore.xlim0.xfront.gate) v(xcore.xlim90.xfront.gate)
 + v(xcore.xlim180.xfront.gate) v(xcore.xlim270.xfront.gate)
-.tran 1p 10.5n 0 1p
+* The second self-bias loop re-centres inverter 2 within a few ns of the
+* drive's start, so edges are read from 15 ns.
+.tran 1p 20.5n 0 1p
 
 .control
 run
 let f = @vfreq[dc]
 let period = 1/f
 let cycles = 12
-let tstart = 5e-9
+let tstart = 15e-9
 let tstop = tstart + cycles*period
 echo "progress: tran done, measuring from $&tstart to $&tstop"
 
@@ -63,6 +65,12 @@ let dq = v(xcore.p90) - v(xcore.p270)
 let ai = 2*sqrt(mean(di*c*win)^2 + mean(di*s*win)^2)/mean(win)
 let aq = 2*sqrt(mean(dq*c*win)^2 + mean(dq*s*win)^2)/mean(win)
 let imbalance_db = 20*log10(ai/aq)
+
+* fundamental phase between the filter outputs, Q lagging I by 90 degrees
+let zi = mean(di*c*win) - j(mean(di*s*win))
+let zq = mean(dq*c*win) - j(mean(dq*s*win))
+let ppf_phase_error_deg = 180/pi*ph(zi/zq) - 90
+echo "ppf_phase_error_deg = $&ppf_phase_error_deg"
 let ppf_mv = 1000*ai/2
 echo "imbalance_db = $&imbalance_db"
 echo "ppf_out_mv = $&ppf_mv"

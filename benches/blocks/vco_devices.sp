@@ -34,8 +34,12 @@ in375v vdd n375v 1m
 xn375v n375v n375v ns 0 sky130_fd_pr__nfet_01v8_lvt w=375 l=0.35 nf=75 ad=55.1 as=55.1 pd=402 ps=402
 ip320 p320 0 1m
 xp320 p320 p320 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=64 ad=46.4 as=47.85 pd=339.8 ps=350.4
+ip480 p480 0 1m
+xp480 p480 p480 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=96 ad=69.6 as=71.05 pd=507.8 ps=518.4
 ip640 p640 0 1m
 xp640 p640 p640 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=128 ad=92.8 as=94.25 pd=677.1 ps=687.7
+ip640l p640l 0 1m
+xp640l p640l p640l vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=0.5 nf=128 ad=92.8 as=94.25 pd=677.1 ps=687.7
 
 .csparam vsup={vdd}
 
@@ -54,7 +58,9 @@ xp640 p640 p640 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=128 ad=92.8 
   let vgs_n375_bt = 0
   let vgs_n375 = 0
   let vsg_p320 = 0
+  let vsg_p480 = 0
   let vsg_p640 = 0
+  let vsg_p640l = 0
 
   * core device drops
   op
@@ -62,12 +68,16 @@ xp640 p640 p640 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=128 ad=92.8 
   let vgs_n375_bt = v(n375) - 0.3
   let vgs_n375 = v(n375v) - 0.3
   let vsg_p320 = vsup - v(p320)
+  let vsg_p480 = vsup - v(p480)
   let vsg_p640 = vsup - v(p640)
+  let vsg_p640l = vsup - v(p640l)
   echo "vgs_n160_bt_v = $&vgs_n160_bt"
   echo "vgs_n375_bt_v = $&vgs_n375_bt"
   echo "vgs_n375_v = $&vgs_n375"
   echo "vsg_p320_v = $&vsg_p320"
+  echo "vsg_p480_v = $&vsg_p480"
   echo "vsg_p640_v = $&vsg_p640"
+  echo "vsg_p640_l0p5_v = $&vsg_p640l"
 
   * bank capacitance and Q at codes 0, 1, 8 and 15
   foreach c 0 1 8 15

@@ -47,6 +47,8 @@ iac_pass pass_n pass_p dc 0 ac 1
 rdc_p pass_p 0 10meg
 rdc_n pass_n 0 10meg
 
+.csparam vsup={vdd}
+
 .save v(tank_p) v(tank_n) v(tail) v(core_p) v(core_n) v(pass_p) v(pass_n)
 
 .control
@@ -61,6 +63,7 @@ rdc_n pass_n 0 10meg
   let th = 0
   let tavg = 0
   let tmin = 0
+  let top = 0
 
   * operating point
   op
@@ -82,12 +85,14 @@ rdc_n pass_n 0 10meg
   meas tran mloe min vd from=30n to=40n
   meas tran mtail avg v(tail) from=40n to=60n
   meas tran mtmin min v(tail) from=40n to=60n
+  meas tran mtop max v(tank_p) from=40n to=60n
   let afin = (mhi - mlo)/2
   let aearly = (mhie - mloe)/2
   let drift = 100*abs(afin - aearly)/afin
   let th = 0.9*afin
   let tavg = mtail
   let tmin = mtmin
+  let top = mtop - vsup
   meas tran mstart when vd=$&th rise=1
   let tstart = 1e9*mstart
 
@@ -100,6 +105,7 @@ rdc_n pass_n 0 10meg
   echo "amp_drift_pct = $&drift"
   echo "tail_osc_avg_v = $&tavg"
   echo "tail_osc_min_v = $&tmin"
+  echo "tank_top_over_vdd_v = $&top"
   echo "start_ns = $&tstart"
 .endc
 .end

@@ -66,17 +66,23 @@ Each block is one hand-written SPICE subcircuit in cells/. The top level helquad
 | helquad_vco | Cross-coupled nfet_01v8_lvt pair in an isolated p-well and pfet_01v8_lvt pair, pfet_01v8 inversion-mode varactor pair AC-coupled to the tank |
 | helquad_capbank | Four binary-weighted bits of unit cap_mim_m3_1 with nfet_01v8 switches, one static inverter a bit biasing the switch nodes |
 | helquad_buffer | Degenerated NMOS pair with 300 ohm res_high_po loads, inputs AC-coupled through a capacitive divider |
-| helquad_ppf | Two RC stages of res_high_po (3 x 500 ohm, w = 2.85 um) and unit cap_mim_m3_1, poles at 1.85 and 3.23 GHz |
-| helquad_limiter | 140 fF coupling capacitor, self-biased first inverter (2 x 25 kohm feedback), four more inverters |
-| helquad_core | helquad_ppf and four identical helquad_limiter instances |
+| helquad_ppf | Two RC stages of res_high_po (one 1.5 kohm segment a leg, w = 2.85 um) and unit cap_mim_m3_1, poles at 1.85 and 3.23 GHz |
+| helquad_limiter | Five lvt inverters. Inverters 1 and 2 each AC-coupled through their own MIM (153 and 140 fF) and self-biased through 50 kohm of res_high_po |
+| helquad_core | helquad_ppf and four identical helquad_limiter instances, drawn by scripts/layout_core.py and simulated from its extracted layout |
 
 The design notes (doc/design_notes.md) keep each design failure with its cause and fix, and doc/notes/ holds each block's own bench results. doc/design_review.rst keeps the findings of the design review and the runs that cover them.
 
+## Layout
+
+![helquad_core as drawn](doc/img/helquad_core.png)
+
+helquad_core is drawn by scripts/layout_core.py with klayout.db on the kit's layers (10201 um2). The filter is four slices side by side in the order 0, 90, 270, 180 with a dummy slice at each end, so each pair of opposite phases is symmetric about the centre. A slice holds its stage 1 capacitor as one column of seven unit MIMs, its two resistor legs (one res_high_po segment each) and its stage 2 capacitor as a column of four units, and the arrays sit in a ring of dummies tied to vss. Each ring closure is drawn like the other three paths. The four limiters are identical instances in one orientation below the filter, and the four filter-to-limiter routes have the same length with vss shields on both sides. Every port is labelled on metal in the top cell. Extracted with capacitance only, each middle node and output carries about 19 fF of wiring, and the four outputs agree within 0.07 fF. The picture is rendered from the GDS by scripts/render_core.py.
+
 ## Getting started
 
-The project needs the sign-off command `signoff`, ngspice, the SKY130 PDK under $PDK_ROOT and Python 3 with NumPy. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
+The project needs the sign-off command `signoff`, ngspice, Magic, KLayout, the SKY130 PDK under $PDK_ROOT and Python 3. The Makefile installs NumPy, pytest and the klayout module where they are missing. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 
-Run the function bench at the typical corner, which prints its figures:
+Draw the core and run the function bench at the typical corner, which prints its figures:
 
     make
 
@@ -84,23 +90,33 @@ Run the project's tests (pytest installs where it is missing):
 
     make test
 
-Other targets are `make bench BENCH=tuning CORNER=ss_cold` for one bench at one corner and `make signoff` for the whole sign-off run, which CI (.ci/run) runs on every configuration in signoff/ before it prints signoff/pending.
+Other targets are:
+
+| Target | What it does |
+|---|---|
+| `make layout` | Draws helquad_core into build/gds/helquad_core.gds (scripts/layout_core.py) |
+| `make bench BENCH=tuning CORNER=ss_cold` | One bench at one corner |
+| `make signoff` | The whole sign-off run of signoff/helquad_core.toml and signoff/helquad.toml |
+| `make crossings` | The shortest bench of each block at the corner crossings, outside CI, into doc/crossings.md |
+| `make mismatch-ss-cold` | The 30-sample mismatch run at ss_cold, outside CI, into doc/mismatch_ss_cold.md |
+
+CI (.ci/run) draws the core, runs the tests and then `signoff run` on every configuration in signoff/, and prints signoff/pending. `python3 scripts/render_core.py` renders the drawn core into doc/img/helquad_core.png.
 
 ## Benches
 
 | Bench | Kind | What it does | Figure |
 |---|---|---|---|
-| function | deck | Whole IP at code 8 and vtune = vdd/2, phase error over 10 cycles | phase_error_deg |
+| function | deck | Whole IP at code 8 and vtune = vdd/2, phase error over the last 10 cycles of 34 ns | phase_error_deg |
 | tuning | command | Whole IP at codes 0 to 15 with vtune at 0 V and vdd, in one ngspice session | f_low_ghz, f_high_ghz, overlap_min_mhz |
 | quadrature | command | Trim search to 2.400, 2.442 and 2.4835 GHz within 2 MHz, then the whole IP at each | phase_error_max_deg, imbalance_max_db, swing_min_mv |
 | mismatch | deck | As function, one mismatch sample a run | phase_error_deg (signed) |
-| startup | deck | Tank released with a 1 mV imbalance from its operating point | settle_ns |
+| startup | deck | Tank released from a balanced operating point by 2.1 fC of differential charge (1 mV) | settle_ns |
 | powerup | deck | vdd, iref, vtune and the trim pins ramped from 0 V in 100 ns | ready_ns |
-| limiter_loop | deck | Loop gain of the first limiter stage, opened by a DC-closed, AC-open probe | phase_margin_deg |
+| limiter_loop | deck | Loop gain of both self-bias loops of a limiter, each opened by a DC-closed, AC-open probe | phase_margin_deg (the worse loop) |
 | supply | deck | Average supply current over 10 cycles while running | idd_ma |
 
 Phase error is 360 f (tQ - tI) - 90 degrees, where tI and tQ are rising zero crossings of v(ip) - v(in) and v(qp) - v(qn), and each I crossing is paired with the first Q crossing after it. The error is wrapped to +/-180 degrees, so Q leading I reads 180 degrees. The function and quadrature figures are magnitudes, and the signed values are held to both limits by the project's own rows. Amplitude imbalance is 20 log10 of the ratio of the DFT fundamentals of the differential I and Q at the limiter inputs, over whole cycles. Swing is half the peak-to-peak of each differential output.
 
-Every bench but startup and powerup starts the tank near full amplitude. The tank's common mode is read from an operating point first and written into the .ic, because a common-mode step drifts the AC-coupled gates for tens of ns. The bias also settles for about 30 ns once the tank swings, so the tuning and quadrature benches read frequency only after 30 ns.
+Every bench but startup and powerup starts the tank near full amplitude with 1.2 pC of differential charge after a balanced operating point, so every AC-coupled node starts where the operating point found it. The phase error settles with a time constant near 7 ns at ss_cold after that, so the function, mismatch, supply and final quadrature runs last 34 ns and read their last 10 cycles. The quadrature search reads frequency from 26 ns, and the tuning bench from 10 ns to 14 ns, where it is within 1.6 MHz of its settled value.
 
 The measurement code (helquad/measure.py) and the ngspice session driver of the command benches (helquad/spicebench.py) have their tests in tests/. The block benches in benches/blocks/ run one block at a time through `signoff sim benches/blocks/NAME.toml BENCH --corner CORNER`.

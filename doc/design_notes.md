@@ -1,24 +1,36 @@
 # Design notes
 
-These notes keep each design failure met so far with its cause and its fix, and what the whole IP showed at the typical corner. The block notes in doc/notes/ hold the block benches' tables. Every figure here comes from the schematic with estimated wire loads.
+These notes keep each design failure met so far with its cause and its fix, and what the whole IP showed at the typical corner. The block notes in doc/notes/ hold the block benches' tables. Each figure names the netlist it comes from: helquad_core is simulated from its extracted layout in the whole-chain benches, and every other block from its schematic with estimated wire loads.
 
 ## Whole IP at tt
 
-The function bench ran the whole IP at tt, 1.8 V and 27 C, at code 8 and vtune = 0.9 V (`signoff sim signoff/helquad.toml function --corner tt`). The limiter's first-gate amplitude comes from the core's block bench (benches/blocks/core_quad.sp at tt), because the function bench does not probe inside the limiter.
+The function bench ran the whole IP at tt, 1.8 V and 27 C, at code 8 and vtune = 0.9 V, with the extracted core (`signoff sim signoff/helquad.toml function --corner tt`). It reads the last 10 cycles of a 34 ns run.
 
 | Node | Seen | Plan |
 |---|---|---|
-| Tank | 0.730 V peak differential, 3rd harmonic 3.5 % | 0.8 V, 1.25 % |
-| Buffer output | 0.323 V peak differential, 3rd harmonic 3.2 % | 0.35 V, 0.5 % added |
-| Filter output | 57 mV peak a phase | 80 mV |
-| Limiter first gate | 41 mV peak (block bench) | 60 mV |
-| Frequency, code 8 and vtune = vdd/2 | 2.427 GHz, read over the last 12 cycles of a 40 ns run | 2.442 GHz |
-| Phase error | -0.95 degree | 1.5 degree budget |
-| VCO tail cascode, least Vds | 0.78 V | Vdsat + 50 mV |
-| VCO tail mirror, least Vds | 0.154 V | Vdsat + 50 mV |
-| Supply current (supply bench) | 8.99 mA | 9.7 mA |
+| Tank | 0.777 V peak differential, 3rd harmonic 3.5 % | 0.8 V, 1.25 % |
+| Buffer output | 0.339 V peak differential, 3rd harmonic 3.2 % | 0.35 V, 0.5 % added |
+| Filter output | 49 mV peak a phase | 80 mV |
+| Frequency, code 8 and vtune = vdd/2 | 2.499 GHz | 2.442 GHz |
+| Phase error | -0.64 degree | 1.5 degree budget |
+| VCO tail cascode, least Vds | 0.75 V | Vdsat + 50 mV |
+| VCO tail mirror, least Vds | 0.157 V | Vdsat + 50 mV |
+| Supply current while running | 10.3 mA | 9.7 mA |
 
-The buffer adds almost no 3rd harmonic of its own (0.31 % in its block bench). The 3.3 % at its output is the tank's, because the buffer passes the 3rd harmonic nearly as well as the carrier.
+The buffer adds almost no 3rd harmonic of its own (0.31 % in its block bench). The 3.2 % at its output is the tank's, because the buffer passes the 3rd harmonic nearly as well as the carrier.
+
+## Phase error by term
+
+The plan holds the phase error to 1.5 degrees at every corner, with at most 0.8 degree from the filter's imbalance times the limiter's AM-to-PM. The split below comes from three runs on the extracted core: the whole IP at code 8 and mid tune (`signoff sim signoff/helquad.toml function`), the core alone driven by a pure sine through 300 ohm a side at 2.442 GHz (`signoff sim signoff/helquad_core.toml core_alone`), and the limiter's AM-to-PM from its block bench on the schematic (limiter_drive, 2.83 deg/dB from core_edges at ss_cold). The filter term is the phase of the filter outputs' fundamentals in the core-alone run. The AM-to-PM term is the core-alone imbalance times the AM-to-PM. The limiter and skew term is what the core-alone error leaves after those two, and the harmonics term is the whole IP's error less the core-alone error.
+
+| Corner | Whole IP (deg) | Filter (deg) | AM-to-PM (deg) | Limiter and skew (deg) | Harmonics (deg) | Core-alone imbalance (dB) |
+|---|---|---|---|---|---|---|
+| tt | -0.64 | -0.30 | -0.49 | -0.10 | +0.25 | -0.26 |
+| ss_cold | +0.86 | -0.27 | +0.73 | +1.27 | -0.87 | +0.26 |
+| ss_hot | +0.84 | -0.29 | +1.34 | +0.02 | -0.23 | +0.52 |
+| ff_cold | -0.61 | -0.30 | +0.21 | +0.04 | -0.56 | +0.15 |
+
+The total stays within 1.5 degrees at every corner, but two terms exceed their shares. At ss_hot the drawn filter's wiring (about 19 fF on each middle node and output) raises the imbalance from 0.29 dB (schematic) to 0.52 dB, so the AM-to-PM term is 1.34 degrees against 0.8. At ss_cold the drawn limiters' own wiring slows their internal nodes, so they convert the same imbalance into more phase. Removing the limiters' wiring from the extracted netlist brings the core-alone error at ss_cold from 1.73 to 0.21 degree. In the whole IP the tank's 3rd harmonic pulls the other way at ss_cold, ss_hot and ff_cold, which is why the totals are smaller than the core-alone figures. The budget is met in total and missed by term. Because the harmonics term partly cancels the others, a change that lowers the tank's 3rd harmonic would move the whole IP's error at ss_cold toward the core-alone 1.73 degrees, which still meets the specification's 3 degrees.
 
 ## Failures and fixes
 
@@ -30,16 +42,35 @@ The buffer adds almost no 3rd harmonic of its own (0.31 % in its block bench). T
 
 **Off bank node above vdd.** With the bank inverters on vdd an off node peaked at 2.39 V at ff_cold, all of it across the off switch's gate oxide. The inverters now pull up to a divider at 0.7 vdd, which brings the peak to 1.79 V while the node's lowest point (0.80 V at ss_hot) still holds the switch off.
 
-**Tank start in the benches.** The coil is a short at DC, so an .ic that holds the tank nodes far apart drives a large current through it and the transient stalls. The benches hold the nodes only 80 mV apart, which leaves 26 mA in the coil, the peak current of a 0.8 V tank. The first version of the benches also held the common mode at vdd/2 instead of the tank's 1.36 V, and the AC-coupled varactor and buffer gates then drifted for tens of ns. Every bench now reads the common mode from an operating point and writes it into the .ic before the transient.
+**Tank start in the benches.** The coil is a short at DC, so an .ic that holds the tank nodes apart drives a current through it, and an .ic held during the operating point starts the coil with that current (1 mV over 3.07 ohm is 0.33 mA, a 10 mV start rather than 1 mV). Every bench now solves a balanced operating point and puts the start in as charge, a differential current pulse between the tank nodes. The startup bench uses 2.1 fC, which is 1 mV on the tank's capacitance, and the whole-chain benches use 1.2 pC, which puts the tank near 0.6 V at once. Charge leaves every AC-coupled node where the operating point found it.
 
-**Bias settling after the tank starts.** Once the tank swings, the cascode gate of the tail mirror (the iref pin) moves from 0.943 to 0.897 V with a time constant near 8 ns, because the tail's 2nd harmonic couples into that high-impedance node. Amplitude and frequency follow, and the frequency moves by about 40 MHz over 30 ns. The tuning and quadrature benches read frequency only after 30 ns. A quieter cascode gate is left for the next revision.
+**Bias settling after the tank starts.** In the first cut the cascode gate of the tail mirror was the iref pin. Once the tank swung, the tail's 2nd harmonic moved it from 0.943 to 0.897 V with a time constant near 8 ns, and the frequency drifted by about 40 MHz over 30 ns. The cascode gate now has its own diode branch (200 uA through a 900 ohm res_high_po and a replica of the tail's cascode device) with 2.5 pF of MIM to vss. A 40 ns whole-chain run at code 8 and mid tune (schematic, kick start, before the VCO's PMOS pair was narrowed) gave:
+
+| Corner | Cascode gate move after the kick | Frequency within 1.6 MHz of its value at 34 ns from | Phase error within 0.05 degree of its value at 35 ns from |
+|---|---|---|---|
+| tt | 10 mV, settled by 20 ns | 6.5 ns | 12.5 ns |
+| ss_cold | 17 mV, settled by 20 ns | 9.5 ns | 26 ns |
+| ss_hot | not read | 3.5 ns | 17 ns |
+| ff_cold | not read | 6.5 ns | 9.5 ns |
+
+The tank is at full amplitude within 0.5 ns of the kick, so the frequency settles in 3.5 to 9.5 ns, not within the 5 ns that the plan aims at. A slow drift of about 0.1 MHz a ns remains at every corner, because the varactor gates are biased through 50 kohm and their nonlinear capacitance moves their DC level with a time constant near 70 ns. The phase error settles more slowly than the frequency at ss_cold, with a time constant near 7 ns. Resistors of 5 kohm in place of the buffer's 20 kohm gate bias made no difference there, and the node that sets this time constant was not found. The function, mismatch, supply and final quadrature runs therefore last 34 ns and are read over their last 10 cycles, and the quadrature search reads frequency from 26 ns. The tuning bench reads frequency from 10 ns to 14 ns, within 1.6 MHz of its settled value, which is small against the least overlap of adjacent codes.
+
+**Tank amplitude at fast and hot.** The corner crossings (doc/crossings.md) showed the tank at 0.46 to 0.48 V at ff, 125 C and 1.62 V, where the startup measurement gives no figure under 0.5 V. The 640 um PMOS pair dropped so little there that the tank's common mode sat 0.22 V below vdd. The pair is now 480 um wide, which gives 0.51 to 0.54 V at those crossings and moves the band up by about 70 MHz. The case is kept as the row startup_fast_hot of signoff/helquad.toml.
+
+**Tail margin at slow, hot and low passives.** At ss, 125 C and 1.62 V with low passives, the VCO tail's bottom device keeps at most 40 mV over Vdsat, against the 50 mV that the plan budgets (bias_tails, crossing record). The cascode gate's drop comes from a resistor, so low passives lower it, while high passives at ff leave the cascode device only 19 mV. The tail still carries 1.98 mA there, and the case stays open in signoff/pending.
+
+**Drawn filter.** The first drawing of the core followed the plan's matching literally, with three segments a resistor leg interleaved about a common centroid and the unit MIMs spread over an array with routing buses. Each filter net then carried 100 to 166 fF of wiring, the filter output fell from 52 to 11 mV, and the core's phase error reached 3.76 degrees at ss_hot. The capacitance at the joints between segments did most of the harm. Each leg is now one segment, and the filter is drawn as four compact slices (finding L1 of the design review), with about 19 fF of wiring on each middle node and output.
 
 **Buffer output pole.** The plan's 4 GHz pole assumed a capacitive filter load. With the filter's series RC input there is no dominant pole and the bandwidth is 11 to 20 GHz. Forcing a pole with more capacitance would cost gain and linearity, so none was added.
 
-**Limiter delay mismatch.** A 16-draw run of the core's block bench gave 3.3 to 4.3 ps of edge sigma a chain against the 1.0 ps budget, mostly duty-cycle shift from inverter 2, whose DC gain is far above its gain at 2.44 GHz. The mismatch row reads 1.88 degree of sigma and misses (doc/attempts/phase_error_mismatch.md). AC-coupling inverter 2 with its own self-bias cut the sigma to 1.1 to 1.4 ps in that block run. It changes the limiter's architecture, so it waits for a design review.
+**Mismatch figure of the first cut.** The first cut's mismatch bench read a sigma of 1.89 degree and missed the row, and a 16-draw scratch run outside signoff put 3.3 to 4.3 ps of edge sigma on each limiter chain. Neither figure held up. With the same cells, the revised mismatch bench (kick start, read over the last 10 cycles of 34 ns) gives a sigma of 0.554 degree, and the core's block bench under signoff gives 0.77 to 0.91 ps a chain edge. The samples of the two whole-IP runs share seeds and cells but do not correlate, so the first cut's start sequence (operating point, .ic of the tank common mode, reset) is taken to be at fault, though the step was not isolated. The record of attempts on the mismatch row holds the runs. The revised limiter keeps its AC-coupled inverter 2, because it cuts the edge shift a mV of offset at the first DC-coupled interface from 0.30 to 1.01 ps to 0.06 to 0.20 ps.
 
-**Filter output amplitude.** The limiter's input loads the filter, which gives 49 to 52 mV a phase in the core's block bench and 58 mV in the whole IP, against the planned 80 mV. The limiter reaches the rails at 20 mV at every corner in its block bench, so the swing row has margin.
+**Second coupling capacitor.** An 8.0 um MIM ahead of inverter 2 gave 3.96 times the gate (with Miller) at ff_cold, under the 4 that the plan asks for. It is now 8.2 um, which gives 4.16 there.
 
-**Function bench read before the bias settled.** The first function bench ran 24 ns and read the phase over its last 12 cycles. At ss_cold and ss_hot it printed 3.14 and 3.05 degrees, while the quadrature bench, which reads after 28 ns of a 40 ns run, gave at most 1.97 degrees in band. The limiters' self-bias (50 kohm on about 170 fF) and the tail bias were still moving. With 40 ns the function bench reads 1.71 degrees at ss_cold and 1.26 degrees at ss_hot, so every whole-chain deck now runs 40 ns and saves from 26 ns.
+**Trip-point sigma at inverter 3.** Inverter 3 is now one unit, the size of the first cut's first DC-coupled receiver. Its own trip-point sigma is 4.40 mV at tt and 4.77 mV at ss_cold (limiter_mismatch, 600 draws a corner, schematic), the same as the first cut's receiver within sampling noise (4.34 and 4.71 mV). The receiver_trip row of that block configuration holds it to 4.7 mV and is missed at ss_cold by 0.006 mV, which is the first cut's own figure there, so inverter 3 was not grown further. The whole-IP mismatch row and the 30-sample run at ss_cold carry the effect on phase.
+
+**Filter output amplitude.** The limiter's input and the drawn wiring load the filter, which gives 40 to 43 mV a phase in the core-alone bench and 42 to 64 mV in the whole IP (extracted core, four corners), against the planned 80 mV. The limiter reaches the rails at 20 mV at every corner in its block bench, so the swing row has margin.
+
+**Function bench read before the bias settled.** The first function bench ran 24 ns and read the phase over its last 12 cycles. At ss_cold and ss_hot it printed 3.14 and 3.05 degrees, while the quadrature bench, which reads after 28 ns of a 40 ns run, gave at most 1.97 degrees in band. The limiters' self-bias (50 kohm on about 170 fF) and the tail bias were still moving. With 40 ns the function bench read 1.71 degrees at ss_cold and 1.26 degrees at ss_hot. The whole-chain decks now run 34 ns with the kick start (see the bias settling note above).
 
 **Bench faults.** The supply bench's first measure named v(ip,in), which is no vector in a transient plot, and the bench now measures a difference vector. The limiter_loop bench must open the limiter's loop, so it includes the limiter's schematic itself, because signoff inlines only cells that a deck instantiates.

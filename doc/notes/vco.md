@@ -2,9 +2,9 @@
 
 ## Design
 
-The oscillator is a complementary cross-coupled pair on the lumped coil (helquad_coil, 2.0 nH in series with 3.07 ohm, so Q = 10 at 2.442 GHz, plus 10 fF of estimated wire load on each lead). The NMOS pair (nfet_01v8_lvt, 375/0.35 um, 75 fingers) has its sources on `tail`, and the PMOS pair (pfet_01v8_lvt, 640/0.35 um, 128 fingers) has its sources on vdd. The tail current of 2.0 mA comes from helquad_bias. The NMOS pair sits in an isolated p-well with its body tied to `tail`.
+The oscillator is a complementary cross-coupled pair on the lumped coil (helquad_coil, 2.0 nH in series with 3.07 ohm, so Q = 10 at 2.442 GHz, plus 10 fF of estimated wire load on each lead). The NMOS pair (nfet_01v8_lvt, 375/0.35 um, 75 fingers) has its sources on `tail`, and the PMOS pair (pfet_01v8_lvt, 480/0.35 um, 96 fingers) has its sources on vdd. The tail current of 2.0 mA comes from helquad_bias. The NMOS pair sits in an isolated p-well with its body tied to `tail`.
 
-The core devices are large because the stack must close at ss, -40 C and 1.62 V (Design review of the plan, finding R8). There the gate drop at 1 mA is 0.65 V for the NMOS (0.70 V with the body on vss) and 0.64 V for the PMOS, which leaves 0.326 V on the tail node at DC. nfet_01v8_lvt has a lower threshold at 0.35 um than at 0.15 um, so the longer device gives the same drop with less gate area. The core adds about 1 pF to the tank, and a small fixed MIM pair (8.0 x 8.0 um, plates reversed for symmetry) sets code 0 to 2.65 GHz at tt.
+The core devices are large because the stack must close at ss, -40 C and 1.62 V (Design review of the plan, finding R8). There the gate drop at 1 mA is 0.65 V for the NMOS (0.70 V with the body on vss) and about 0.66 V for the PMOS, which leaves 0.304 V on the tail node at DC. The PMOS pair was first 640/0.35 um, but at ff, 125 C and 1.62 V its small drop set the tank's common mode only 0.22 V below vdd and held the tank at 0.45 to 0.48 V, under the 0.5 V that the startup measurement needs. At 480 um the tank reaches 0.51 to 0.54 V at those crossings, and the tail node at ss_cold loses 22 mV. A narrower pair would lift the band further, and the lowest frequency at ff_cold is already 2.376 GHz against the 2.400 GHz it must reach. nfet_01v8_lvt has a lower threshold at 0.35 um than at 0.15 um, so the longer device gives the same drop with less gate area. The core adds about 1 pF to the tank, and a small fixed MIM pair (8.0 x 8.0 um, plates reversed for symmetry) sets code 0 to about 2.74 GHz at tt.
 
 The varactor is a pfet_01v8 pair (98/0.5 um, 20 fingers) with source and drain on vtune and the well on vdd. Each gate is coupled to its tank side through a 1.1 pF cap_mim_m3_1 (about three times the varactor's largest capacitance) and held at vss through 50 kohm of res_high_po (Design review of the plan, finding R6). Seen from one tank side, the branch moves from 64 fF to 290 fF as vtune goes from 0 V to 1.8 V at tt, with most of the change between 0.6 V and 1.2 V.
 
@@ -34,7 +34,7 @@ Note that you can't start the tank with an .ic across tank_p and tank_n. The coi
 
 ## Results
 
-Every figure below comes from the schematic. Frequencies are in GHz, and the amplitude is the peak differential tank voltage at code 8 and vtune = vdd/2.
+Every figure below comes from the schematic with the earlier 640/0.35 um PMOS pair, which ran about 70 MHz lower. The whole-IP tuning figures with the present pair are in the README. Frequencies are in GHz, and the amplitude is the peak differential tank voltage at code 8 and vtune = vdd/2.
 
 | Figure (bench vco_tuning) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
