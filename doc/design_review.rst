@@ -42,14 +42,16 @@ no covering run yet.
        resistors with their heads gave too much sigma R.
      - Risk
      - True sigma held to 1.0 degree and mean to 1.0 degree. Filter resistors at w = 2.85 um.
-     - mismatch row. The 30-sample run at ss_cold is *open*.
+     - mismatch row; the 30-sample run at ss_cold (`make mismatch-ss-cold`, outside CI), whose
+       result stands in signoff/pending.
    * - R5
      - A model with one R and one C a stage misses 0.1 to 0.34 degree from unmatched coupling in the
        drawn filter.
      - Risk
      - The model reads all eight R, eight C and the extracted net capacitances. The layout shields
-       the output routes.
-     - *open* (model and layout not built)
+       the output routes and draws each ring closure like the other paths.
+     - tests/test_extracted_core.py (outputs within 0.1 fF on the extracted core). The model's part
+       is *open* until the model exists.
    * - R6
      - A varactor with its gate at the tank common mode inverts only when vtune is above vdd, so
        the tuning pin moves a small part of the span.
@@ -191,3 +193,12 @@ Drawing the core changed the plan's matching, so the change is kept here with it
        R and C moves the phase error by 0.06 degree in this order (0.43 degree in cyclic order).
      - core_alone row of signoff/helquad_core.toml; tests/test_extracted_core.py (outputs within
        0.1 fF); every whole-chain bench on the extracted core.
+   * - L2
+     - The first drawing of the limiters put about 15 fF of wiring on each gate behind a coupling
+       MIM and 12.8 fF on inverter 1's output. At ss_cold the whole IP's mismatch sigma read 4.16
+       degrees on the extracted core against 1.25 degrees on the schematic.
+     - Risk
+     - MIMs reached at the plate's edge and placed beside their inverters, bias resistors with
+       their heads at the nodes they serve. The gates now carry about 6 fF.
+     - The 30-sample run at ss_cold (`make mismatch-ss-cold`, outside CI). The gap to the schematic
+       is still *open*.

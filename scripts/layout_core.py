@@ -309,72 +309,65 @@ def draw_limiter(layout):
     tap(canvas, 8.0, rail_bottom, 8.5, rail_top, "n")
     canvas.box("nwell", pfet_left - 0.2, rail_bottom - 0.2, 8.7, rail_top + 0.2)
 
-    # Bias resistors, upright, middle node at the bottom
-    res_x = [10.0 + i * 1.0 for i in range(4)]
-    heads = [res_high_po(canvas, x, 0.0, bias[0], bias[1], implants=False) for x in res_x]
-    res_top = heads[0][1][3]
-    canvas.box("rpm", res_x[0] - 0.46, -0.2, res_x[-1] + 0.35 + 0.46, res_top + 0.02 + 0.2)
-    for x in res_x:
-        canvas.box("psdm", x - 0.11, -0.11, x + 0.46, res_top + 0.13)
-        canvas.box("npc", x - 0.095, -0.095, x + 0.445, res_top + 0.115)
-    for a, b in ((0, 1), (2, 3)):
-        m1(canvas, (center(heads[a][0])[0], 1.0), (center(heads[b][0])[0], 1.0))
-    head_y = res_top - 1.0
-    res_cx = [center(h[1])[0] for h in heads]
-
-    # Coupling capacitors and their top-plate islands
-    c2_y = rail_top + 1.0 + 0.4 + 1.34
-    c2_x = 0.8
-    plate2, top2 = mim(canvas, c2_x, c2_y, coupling["cc2"])
-    c1_y = c2_y + coupling["cc2"] + 0.28 + 1.2
-    c1_x = 0.5
-    plate1, top1 = mim(canvas, c1_x, c1_y, coupling["cc1"])
-    island2 = (5.5, c2_y - 1.34 - 0.3)
-    island1 = (4.6, c1_y + coupling["cc1"] + 1.34 + 0.3)
-    for (ix, iy), top in ((island2, top2), (island1, top1)):
+    # Coupling capacitors: cc1 right above inverter 1, cc2 left of inverters 1 and 2.
+    # Each top plate is reached through a small via3 cluster at the plate's edge, because
+    # met4 spread over the bottom plate extracts as 84 aF/um2 more on the gate node.
+    side1, side2 = coupling["cc1"], coupling["cc2"]
+    c1_x, c1_y = 0.5, rows["1"]["top"] + 0.77
+    island1 = (c1_x + side1 / 2, c1_y + side1 + 1.64)
+    vias1 = [(island1[0] + dx, c1_y + side1 - 0.3) for dx in (-0.4, 0.0, 0.4)]
+    plate1, top1 = limiter_mim(canvas, c1_x, c1_y, side1, vias1)
+    c2_x, c2_y = -2.24 - side2, rows["2"]["gate_y"] + 0.9
+    island2 = (0.0, rows["1"]["strap_y"])
+    vias2 = [(c2_x + side2 - 0.3 - dx, island2[1] + dy) for dx in (0.0, 0.4) for dy in (-0.4, 0.0, 0.4)]
+    plate2, top2 = limiter_mim(canvas, c2_x, c2_y, side2, vias2)
+    for (ix, iy), top in ((island1, top1), (island2, top2)):
         canvas.box("met3", ix - 0.25, iy - 0.3, ix + 0.25, iy + 0.3)
         via2(canvas, ix, iy)
         via3(canvas, ix, iy)
-        canvas.box("met4", ix - 0.2, min(iy, top[1]), ix + 0.2, max(iy, top[3]))
+    vbar(canvas, "met4", island1[0], island1[1], top1[3] - 0.165, 0.4)
+    hbar(canvas, "met4", island2[1], top2[2] - 0.165, island2[0], 0.33)
 
-    # g1: cc1 bottom plate to inverter 1 and the first bias pair
-    tab1 = (c1_x + coupling["cc1"] + 0.6, c1_y + 0.3)
-    canvas.box("met3", plate1[2] - 0.1, plate1[1], tab1[0] + 0.25, tab1[1] + 0.35)
-    via2(canvas, *tab1)
-    m2(canvas, tab1, (res_cx[1], tab1[1]), (res_cx[1], head_y))
-    via1(canvas, res_cx[1], head_y)
-    # Take the gate branch down the left edge: run under cc2 it coupled 1.7 fF into the second gate
-    tab_left = (c1_x - 0.6, c1_y + 0.3)
-    canvas.box("met3", tab_left[0] - 0.25, plate1[1], plate1[0] + 0.1, tab_left[1] + 0.35)
-    via2(canvas, *tab_left)
-    m2(canvas, tab_left, (tab_left[0], rows["1"]["gate_y"] + 0.4), (gap_x, rows["1"]["gate_y"] + 0.4))
-    via1(canvas, gap_x, rows["1"]["gate_y"] + 0.4)
-    m1(canvas, (gap_x, rows["1"]["gate_y"]), (gap_x, rows["1"]["gate_y"] + 0.4))
+    # Bias resistors, upright, each pair joined below the inverters. The gate resistors sit
+    # beside their capacitors and the drain resistors on the far side, so no gate route
+    # crosses a drain head.
+    head1 = c1_y + 0.34 - HEAD
+    head2 = rows["2"]["strap_y"] - 0.61
+    d_x, d_join = bias_resistor(canvas, -1.5, head1, bias)
+    gate1_x, gate1_join = bias_resistor(canvas, 9.4, head1, bias)
+    gate2_x, gate2_join = bias_resistor(canvas, -2.5, head2, bias)
+    o2_x, o2_join = bias_resistor(canvas, 10.4, head2, bias)
+    m1(canvas, d_join, gate1_join)
+    m1(canvas, gate2_join, o2_join)
 
-    # d1: inverter 1 to the cc2 top plate and the first bias pair
-    m2(canvas, (island2[0], rows["1"]["strap_y"]), island2)
-    m3(canvas, island2, (res_cx[0], island2[1]))
-    via2(canvas, res_cx[0], island2[1])
-    m2(canvas, (res_cx[0], island2[1]), (res_cx[0], head_y))
-    via1(canvas, res_cx[0], head_y)
+    # g1: cc1 bottom plate down to inverter 1 and right to its bias resistor
+    g1_y = plate1[1] - 0.2
+    canvas.box("met3", gap_x - 0.185, g1_y - 0.185, gap_x + 0.185, plate1[1] + 0.1)
+    via2(canvas, gap_x, g1_y)
+    via1(canvas, gap_x, g1_y)
+    m1(canvas, (gap_x, rows["1"]["gate_y"]), (gap_x, g1_y))
+    tab1_y = plate1[1] + 0.3
+    canvas.box("met3", plate1[2] - 0.1, plate1[1], gate1_x + 0.185, tab1_y + 0.3)
+    via2(canvas, gate1_x, tab1_y)
+    via1(canvas, gate1_x, tab1_y)
 
-    # g2: cc2 bottom plate to inverter 2 and the second bias pair
-    tab2 = (c2_x + coupling["cc2"] + 0.6, c2_y + 0.3)
-    canvas.box("met3", plate2[2] - 0.1, plate2[1], tab2[0] + 0.25, tab2[1] + 0.35)
-    via2(canvas, *tab2)
-    via1(canvas, *tab2)
-    m1(canvas, tab2, (res_cx[3], tab2[1]))
-    via1(canvas, res_cx[3], tab2[1])
-    m2(canvas, (res_cx[3], tab2[1]), (res_cx[3], head_y))
-    via1(canvas, res_cx[3], head_y)
-    g2_y = rows["1"]["bottom"] - 0.3
-    m2(canvas, tab2, (tab2[0], g2_y), (gap_x, g2_y))
+    # d: inverter 1 left to the cc2 top plate and on to its bias resistor
+    strap1 = rows["1"]["strap_y"]
+    m2(canvas, (d_x, head1 + 0.2), (d_x, strap1), (rows["1"]["strap_x"][0], strap1))
+    via1(canvas, d_x, head1 + 0.2)
+
+    # g2: cc2 bottom plate down to its bias resistor and across to inverter 2
+    g2_y = rows["2"]["gate_y"]
+    canvas.box("met3", gate2_x - 0.2, g2_y - 0.185, gate2_x + 0.2, plate2[1] + 0.1)
+    via2(canvas, gate2_x, g2_y)
+    via1(canvas, gate2_x, g2_y)
+    m2(canvas, (gate2_x, g2_y), (gap_x, g2_y))
     via1(canvas, gap_x, g2_y)
-    m1(canvas, (gap_x, rows["2"]["gate_y"]), (gap_x, g2_y))
 
-    # o2: inverter 2 to the second bias pair
-    m2(canvas, (rows["2"]["strap_x"][1], rows["2"]["strap_y"]), (res_cx[2], rows["2"]["strap_y"]), (res_cx[2], head_y))
-    via1(canvas, res_cx[2], head_y)
+    # o2: inverter 2 right to its bias resistor
+    strap2 = rows["2"]["strap_y"]
+    m2(canvas, (rows["2"]["strap_x"][1], strap2), (o2_x, strap2))
+    via1(canvas, o2_x, strap2)
 
     # Output, down to the bottom edge
     out_x = 5.5
@@ -382,6 +375,27 @@ def draw_limiter(layout):
 
     ports = {"in": island1, "out": (out_x, -1.5), "vss": (0.55, rail_bottom), "vdd": (8.25, rail_bottom)}
     return cell, ports
+
+
+def limiter_mim(canvas, x, y, side, vias):
+    """cap_mim_m3_1 with its top plate reached only at the given via3 centres."""
+    canvas.box("capm", x, y, x + side, y + side)
+    plate = canvas.box("met3", x - 0.14, y - 0.14, x + side + 0.14, y + side + 0.14)
+    for vx, vy in vias:
+        canvas.box("via3", vx - 0.1, vy - 0.1, vx + 0.1, vy + 0.1)
+    xs = [vx for vx, _ in vias]
+    ys = [vy for _, vy in vias]
+    top = canvas.box("met4", min(xs) - 0.165, min(ys) - 0.165, max(xs) + 0.165, max(ys) + 0.165)
+    return plate, top
+
+
+def bias_resistor(canvas, x, head_y, bias):
+    """Bias resistor whose top head starts at head_y; returns the top head's centre x
+    and the bottom head's centre."""
+    width, length = bias
+    y = head_y - HEAD - snap(length - 0.16)
+    bottom, top = res_high_po(canvas, x, y, width, length)
+    return center(top)[0], center(bottom)
 
 
 # Straight wires on one layer
@@ -652,7 +666,7 @@ def draw_filter(canvas, x0, y_top, x_left, spines):
 
 # Core: filter above the four limiters, vss spines either side of the filter
 
-LIMITER_PITCH = 18.0
+LIMITER_PITCH = 23.4
 LIMITERS = {"0": "in", "90": "qn", "180": "ip", "270": "qp"}
 
 
@@ -675,8 +689,11 @@ def draw_core(layout):
     levels = [y - 0.8 - k * 1.8 for k in range(5)]
     level = {0: levels[1], 3: levels[1], 1: levels[3], 2: levels[3]}
     box = limiter.dbbox()
-    x_start = drops[0] - ports["in"][0] + box.left - 0.3
-    x_end = drops[3] - ports["in"][0] + box.right + 0.3
+    # Gap lines sit 0.4 um off centre, away from the next limiter's second capacitor
+    gap_x = (drops[0] + box.right + drops[1] + box.left) / 2 - ports["in"][0] - 0.4
+    gaps = [gap_x + k * LIMITER_PITCH for k in range(-1, 4)]
+    x_start = gaps[0] - 0.5
+    x_end = gaps[-1] + 0.5
     for k in (0, 2, 4):
         hbar(canvas, "met3", levels[k], x_start, x_end, 0.4)
         via2(canvas, vss_left, levels[k])
@@ -697,14 +714,16 @@ def draw_core(layout):
     hbar(canvas, "met1", rail_y, x_start, x_end, 0.29)
     canvas.box("met3", x_start, vdd_y - 0.25, x_end, vdd_y + 0.25)
 
-    # Step the left spine over to the gap between the first two limiters
-    gap_x = (drops[0] + box.right + drops[1] + box.left) / 2 - ports["in"][0]
+    # Step the left spine over to the gap between the first two limiters. Every other
+    # gap and both outer sides get the same vss line, because the spine alone put
+    # 0.2 fF more on one limiter's second gate.
     step_y = levels[-1] - 0.6
     vbar(canvas, "met2", vss_left, step_y, 0.5, 0.3)
     hbar(canvas, "met2", step_y, vss_left, gap_x, 0.3)
-    vbar(canvas, "met2", gap_x, rail_y, step_y, 0.3)
     vbar(canvas, "met2", vss_right, levels[-1], 0.5, 0.3)
-    via1(canvas, gap_x, rail_y)
+    for x in gaps:
+        vbar(canvas, "met2", x, rail_y, step_y, 0.3)
+        via1(canvas, x, rail_y)
     for pos, phase in enumerate(PHASES):
         x = drops[pos] - ports["in"][0]
         canvas.place(limiter, x, lim_y)

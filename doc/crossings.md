@@ -6,7 +6,7 @@ The four sign-off corners of helquad leave out some crossings of process, supply
 
 To renew the record, run `make crossings` from the project root. It runs every bench as `signoff sim build/crossings/run_NAME.toml BENCH --corner CROSSING -j 1`, at most 2 at once. Each run configuration holds the corners of benches/crossings/crossings.toml with the cells, views and bench entry of the configuration that defines the bench (NAME), so a block bench sees the same netlists as in its own configuration.
 
-The figures below come from `python3 scripts/crossings.py`, run on 2026-12-24 01:09 UTC (72 runs, 16 minutes).
+The figures below come from `python3 scripts/crossings.py`, run on 2026-12-24 02:14 UTC (72 runs, 15 minutes).
 
 ## Failures
 
@@ -33,10 +33,10 @@ A figure is held to every row of the limits, the sign-off configuration and the 
 | Figure | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|---|
 | startup.settle_ns | startup | at most 100 ns | 2.805 | ss_cold_nom | met |
-| startup.settle_ns | startup_fast_hot | at most 100 ns | 6.543 | ff_highrc_hot_lv | met |
+| startup.settle_ns | startup_fast_hot | at most 100 ns | 6.542 | ff_highrc_hot_lv | met |
 | limiter_loop.phase_margin_deg | limiter_loop | at least 45 deg | 72.853 | ss_lowrc_cold | met |
-| function.phase_error_deg | function_corners | at most 3 deg | 0.8438 | ss_cold_nom | met |
-| function.phase_error_signed_deg | function_signed | -3 to 3 deg | -0.8438 | ss_cold_nom | met |
+| function.phase_error_deg | function_corners | at most 3 deg | 1.0122 | ff_highrc_cold_lv | met |
+| function.phase_error_signed_deg | function_signed | -3 to 3 deg | 1.0122 | ff_highrc_cold_lv | met |
 
 ## Figures
 
@@ -76,7 +76,7 @@ Deck benches/blocks/bias_tails.sp, from benches/blocks/buffer.toml. Netlists: Sc
 | bias_vco_tail_min_v | 0.25156 | 0.30765 | 0.23167 | missing | 0.26988 | 0.27377 | 0.32822 | 0.33203 |  |
 | bias_ppf_ref_ohm | 17.113 | 17.12 | 19.367 | 19.368 | 15.242 | 15.244 | 15.243 | 15.244 |  |
 
-Wall time of each run in seconds, in column order: 1, 1, 1, 1, 2, 2, 1, 1.
+Wall time of each run in seconds, in column order: 1, 1, 1, 1, 2, 1, 1, 1.
 
 ### buffer_tone
 
@@ -133,7 +133,7 @@ Deck benches/blocks/buffer_tone.sp, from benches/blocks/buffer.toml. Netlists: S
 | buf_vg_v | 1.2213 | 1.0643 | 1.1945 | 1.2134 | 1.081 | 1.0897 | 1.0916 | 1.1014 |  |
 | buf_ppf_ref_v | 1.1857 | 1.1356 | 1.2488 | 1.2148 | 1.1151 | 1.4733 | 1.0696 | 1.4279 |  |
 
-Wall time of each run in seconds, in column order: 1, 2, 2, 1, 1, 1, 2, 2.
+Wall time of each run in seconds, in column order: 1, 1, 1, 1, 1, 1, 1, 1.
 
 ### vco_startup
 
@@ -161,7 +161,7 @@ Deck benches/blocks/vco_startup.sp, from benches/blocks/vco.toml. Netlists: Sche
 | tank_top_over_vdd_v | -0.070773 | -0.027408 | -0.061467 | -0.047191 | -0.034585 | -0.032258 | -0.034029 | -0.03345 |  |
 | start_ns | 3.1454 | 6.2534 | 3.0541 | 4.7909 | 3.6701 | 3.6772 | 6.8218 | 6.8587 |  |
 
-Wall time of each run in seconds, in column order: 4, 5, 4, 4, 5, 5, 4, 4.
+Wall time of each run in seconds, in column order: 4, 4, 4, 4, 4, 4, 4, 4.
 
 ### core_quad
 
@@ -186,7 +186,7 @@ Deck benches/blocks/core_quad.sp, from benches/blocks/core.toml. Netlists: Schem
 | swing_min_mv | 1842.4 | 1762.9 | 1841.9 | 1780.8 | 1808.5 | 2156.4 | 1763.3 | 2128 |  |
 | limiter_ma | 0.60123 | 1.1698 | 0.60147 | 0.80222 | 0.90898 | 1.6328 | 1.1682 | 1.8493 |  |
 
-Wall time of each run in seconds, in column order: 6, 6, 6, 6, 7, 7, 7, 7.
+Wall time of each run in seconds, in column order: 6, 6, 6, 6, 6, 6, 6, 6.
 
 ### limiter_drive
 
@@ -248,7 +248,7 @@ Deck benches/blocks/limiter_drive.sp, from benches/blocks/core.toml. Netlists: S
 | limiter_ma | 0.5946 | 1.1784 | 0.59464 | 0.80358 | 0.91594 | 1.65 | 1.1777 | 1.8663 |  |
 | idle_ma | 0.30816 | 1.4526 | 0.30816 | 0.66003 | 1.0691 | 2.4581 | 1.4526 | 2.6081 |  |
 
-Wall time of each run in seconds, in column order: 15, 13, 13, 14, 13, 13, 12, 14.
+Wall time of each run in seconds, in column order: 11, 11, 11, 11, 10, 10, 11, 11.
 
 ### limiter_front_loop
 
@@ -268,7 +268,7 @@ Deck benches/blocks/limiter_loop.sp, from benches/blocks/core.toml. Netlists: Sc
 | phase_margin_2_deg | 91.436 | 94.317 | 89.418 | 88.951 | 92.496 | 91.953 | 94.876 | 94.36 |  |
 | phase_margin_deg | 80.154 | 94.317 | 77.614 | 83.176 | 92.496 | 91.953 | 94.876 | 94.36 |  |
 
-Wall time of each run in seconds, in column order: 1, 2, 2, 2, 1, 1, 2, 1.
+Wall time of each run in seconds, in column order: 1, 1, 1, 1, 1, 1, 1, 1.
 
 ### startup
 
@@ -276,12 +276,12 @@ Deck benches/startup.sp, from signoff/helquad.toml. Netlists: Schematic of helqu
 
 | Figure | ss_cold_nom | ff_hot_lv | ss_lowrc_cold | ss_lowrc_hot | ff_highrc_cold_lv | ff_highrc_cold_hv | ff_highrc_hot_lv | ff_highrc_hot_hv | Row |
 |---|---|---|---|---|---|---|---|---|---|
-| settle_ns | 2.805 | 6.048 | 2.625 | 4.492 | 3.292 | 3.291 | 6.543 | 6.571 | startup: at most 100 ns at ss_cold_nom, ss_lowrc_cold<br>startup_fast_hot: at most 100 ns at ff_hot_lv, ff_highrc_hot_lv |
-| final_tank_peak_v | 0.8667 | 0.5375 | 0.886 | 0.7091 | 0.7506 | 0.7557 | 0.5148 | 0.5204 |  |
-| tail_cascode_vds_min_v | 0.458 | 0.733 | 0.4779 | 0.6132 | 0.5662 | 0.9125 | 0.7118 | 1.0613 |  |
-| tail_mirror_vds_min_v | 0.1444 | 0.1671 | 0.1247 | 0.1417 | 0.1671 | 0.1756 | 0.1874 | 0.1955 |  |
+| settle_ns | 2.805 | 6.049 | 2.625 | 4.492 | 3.292 | 3.292 | 6.542 | 6.57 | startup: at most 100 ns at ss_cold_nom, ss_lowrc_cold<br>startup_fast_hot: at most 100 ns at ff_hot_lv, ff_highrc_hot_lv |
+| final_tank_peak_v | 0.8667 | 0.5375 | 0.886 | 0.7091 | 0.7506 | 0.7559 | 0.5147 | 0.5204 |  |
+| tail_cascode_vds_min_v | 0.458 | 0.7331 | 0.4779 | 0.6132 | 0.5662 | 0.9126 | 0.7118 | 1.0614 |  |
+| tail_mirror_vds_min_v | 0.1444 | 0.1671 | 0.1248 | 0.1417 | 0.1671 | 0.1756 | 0.1874 | 0.1955 |  |
 
-Wall time of each run in seconds, in column order: 168, 128, 169, 132, 197, 228, 120, 144.
+Wall time of each run in seconds, in column order: 160, 122, 151, 118, 191, 221, 121, 144.
 
 ### limiter_loop
 
@@ -309,21 +309,21 @@ Deck benches/function.sp, from signoff/helquad.toml. Netlists: Schematic of helq
 
 | Figure | ss_cold_nom | ff_hot_lv | ss_lowrc_cold | ss_lowrc_hot | ff_highrc_cold_lv | ff_highrc_cold_hv | ff_highrc_hot_lv | ff_highrc_hot_hv | Row |
 |---|---|---|---|---|---|---|---|---|---|
-| phase_error_deg | 0.8438 | 0.7356 | 0.3334 | 0.2445 | 0.7046 | 0.4488 | 0.5118 | 0.4452 | function_corners: at most 3 deg |
-| phase_error_signed_deg | -0.8438 | -0.7356 | -0.3334 | -0.2445 | 0.7046 | 0.4488 | 0.5118 | 0.4452 | function_signed: -3 to 3 deg |
+| phase_error_deg | 0.3898 | 0.4019 | 0.0694 | 0.029 | 1.0122 | 0.6883 | 0.8154 | 0.7745 | function_corners: at most 3 deg |
+| phase_error_signed_deg | -0.3898 | -0.4019 | 0.0694 | 0.029 | 1.0122 | 0.6883 | 0.8154 | 0.7745 | function_signed: -3 to 3 deg |
 | frequency_ghz | 2.6109 | 2.3604 | 2.6686 | 2.4907 | 2.4791 | 2.4704 | 2.3148 | 2.3026 |  |
-| imbalance_db | -0.2221 | -0.2302 | -0.0305 | -0.0556 | 0.328 | 0.3171 | 0.3728 | 0.3547 |  |
-| swing_min_mv | 1677 | 1713.9 | 1588.4 | 1619 | 1776.2 | 2131.8 | 1717.4 | 2083.1 |  |
+| imbalance_db | -0.2085 | -0.227 | -0.0183 | -0.0455 | 0.3341 | 0.3179 | 0.3771 | 0.3566 |  |
+| swing_min_mv | 1723.1 | 1720.4 | 1690.8 | 1650.7 | 1781.1 | 2133.9 | 1723.4 | 2088 |  |
 | tank_peak_v | 0.9012 | 0.5505 | 0.9272 | 0.7316 | 0.7796 | 0.7854 | 0.5258 | 0.5311 |  |
-| tank_hd3_pct | 3.977 | 2.358 | 4.628 | 3.183 | 3.802 | 3.809 | 1.995 | 2.016 |  |
-| buffer_peak_v | 0.4019 | 0.2255 | 0.3812 | 0.2585 | 0.3819 | 0.3951 | 0.2276 | 0.2384 |  |
-| buffer_hd3_pct | 3.561 | 2.158 | 4.192 | 2.863 | 3.43 | 3.423 | 1.797 | 1.816 |  |
-| ppf_out_peak_mv | 60.37 | 32.83 | 58.87 | 39.1 | 57.39 | 58.83 | 34.31 | 35.65 |  |
-| tail_cascode_vds_min_v | 0.4595 | 0.7323 | 0.4789 | 0.6131 | 0.5671 | 0.9132 | 0.7112 | 1.0608 |  |
+| tank_hd3_pct | 3.978 | 2.358 | 4.628 | 3.183 | 3.802 | 3.809 | 1.995 | 2.016 |  |
+| buffer_peak_v | 0.4019 | 0.2255 | 0.3812 | 0.2585 | 0.3818 | 0.3951 | 0.2276 | 0.2383 |  |
+| buffer_hd3_pct | 3.56 | 2.159 | 4.191 | 2.863 | 3.433 | 3.412 | 1.801 | 1.816 |  |
+| ppf_out_peak_mv | 63.3 | 34.25 | 61.73 | 41.01 | 60.01 | 61.25 | 35.79 | 37.14 |  |
+| tail_cascode_vds_min_v | 0.4595 | 0.7324 | 0.4789 | 0.6131 | 0.5671 | 0.9132 | 0.7113 | 1.0608 |  |
 | tail_mirror_vds_min_v | 0.1437 | 0.1674 | 0.1242 | 0.1416 | 0.1667 | 0.1752 | 0.1876 | 0.1957 |  |
-| idd_run_ma | 7.949 | 10.473 | 7.916 | 8.822 | 9.353 | 12.519 | 10.403 | 13.513 |  |
+| idd_run_ma | 8.023 | 10.432 | 8.034 | 8.843 | 9.323 | 12.418 | 10.362 | 13.411 |  |
 
-Wall time of each run in seconds, in column order: 58, 54, 55, 56, 55, 54, 54, 61.
+Wall time of each run in seconds, in column order: 55, 53, 54, 52, 51, 51, 51, 51.
 
 ## Not run
 

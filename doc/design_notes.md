@@ -61,6 +61,8 @@ The tank is at full amplitude within 0.5 ns of the kick, so the frequency settle
 
 **Drawn filter.** The first drawing of the core followed the plan's matching literally, with three segments a resistor leg interleaved about a common centroid and the unit MIMs spread over an array with routing buses. Each filter net then carried 100 to 166 fF of wiring, the filter output fell from 52 to 11 mV, and the core's phase error reached 3.76 degrees at ss_hot. The capacitance at the joints between segments did most of the harm. Each leg is now one segment, and the filter is drawn as four compact slices (finding L1 of the design review), with about 19 fF of wiring on each middle node and output.
 
+**Drawn limiters at ss_cold.** With the first drawing of the limiters, the whole IP's mismatch at ss_cold read a sigma of 4.16 degrees on the extracted core against 1.25 degrees on the schematic (30 samples each). Each gate node behind a coupling MIM carried about 15 fF of wiring and inverter 1's output 12.8 fF, most of it from the MIM's top plate spread over its bottom plate and from long resistor and gate routes. That divided the signal at the gates and slowed the chain at ss_cold. The MIMs are now reached through vias at the plate's edge, each sits beside the inverter it drives, and the bias resistors have their heads level with the nodes they serve. The gates now carry 6.1 and 6.6 fF, of which about 5 fF is the inverter's own gate wiring and the bottom plate, and inverter 1's output 5.1 fF. The sigma at ss_cold fell to 1.84 degrees, still above the schematic's, and the remaining gap was not traced. The schematic puts the MIM's top plate on the driving side, and LVS keeps the plates as drawn, so swapping them was not tried.
+
 **Buffer output pole.** The plan's 4 GHz pole assumed a capacitive filter load. With the filter's series RC input there is no dominant pole and the bandwidth is 11 to 20 GHz. Forcing a pole with more capacitance would cost gain and linearity, so none was added.
 
 **Mismatch figure of the first cut.** The first cut's mismatch bench read a sigma of 1.89 degree and missed the row, and a 16-draw scratch run outside signoff put 3.3 to 4.3 ps of edge sigma on each limiter chain. Neither figure held up. With the same cells, the revised mismatch bench (kick start, read over the last 10 cycles of 34 ns) gives a sigma of 0.554 degree, and the core's block bench under signoff gives 0.77 to 0.91 ps a chain edge. The samples of the two whole-IP runs share seeds and cells but do not correlate, so the first cut's start sequence (operating point, .ic of the tank common mode, reset) is taken to be at fault, though the step was not isolated. The record of attempts on the mismatch row holds the runs. The revised limiter keeps its AC-coupled inverter 2, because it cuts the edge shift a mV of offset at the first DC-coupled interface from 0.30 to 1.01 ps to 0.06 to 0.20 ps.

@@ -6,7 +6,7 @@ This record holds 30 fixed-seed mismatch samples of the whole IP, untrimmed at c
 
 To renew the record, run `make mismatch-ss-cold` from the project root.
 
-The figures below come from `python3 scripts/mismatch_ss_cold.py`, run on 2026-12-24 01:09 UTC. It ran `signoff sim signoff/helquad.toml mismatch --corner ss_cold --samples 30 -j 2 --out build/crossings/mismatch_ss_cold`, which exited with 1 after 13.1 minutes. Netlists: Schematic of helquad_bias, helquad_coil, helquad_vco, helquad_capbank, helquad_buffer.
+The figures below come from `python3 scripts/mismatch_ss_cold.py`, run on 2026-12-24 02:14 UTC. It ran `signoff sim signoff/helquad.toml mismatch --corner ss_cold --samples 30 -j 2 --out build/crossings/mismatch_ss_cold`, which exited with 1 after 12.5 minutes. Netlists: Schematic of helquad_bias, helquad_coil, helquad_vco, helquad_capbank, helquad_buffer.
 
 ## Failures
 
@@ -17,50 +17,50 @@ None.
 | Signed phase error | deg |
 |---|---|
 | Samples with a figure | 30 |
-| Mean | 1.0355 |
-| Sigma (n - 1) | 4.1640 |
-| Mean - 3 sigma | -11.4566 |
-| Mean + 3 sigma | 13.5275 |
-| Least sample | -9.3655 |
-| Greatest sample | 8.3105 |
+| Mean | 0.6463 |
+| Sigma (n - 1) | 1.8423 |
+| Mean - 3 sigma | -4.8805 |
+| Mean + 3 sigma | 6.1731 |
+| Least sample | -2.9980 |
+| Greatest sample | 4.5789 |
 
 Row phase_error_mismatch (-5 to 5 deg on mean -/+ 3 sigma) is missed at ss_cold.
 
 signoff's line for the row:
 
-    row phase_error_mismatch, missed on the schematic: 13.52755 deg (at least -5, at most 5) at ss_cold, 3sigma of 30 samples; 2 values from -11.457 to 13.528, 2 outside
+    row phase_error_mismatch, missed on the schematic: 6.173116 deg (at least -5, at most 5) at ss_cold, 3sigma of 30 samples; 2 values from -4.8805 to 6.1731, 1 outside
 
 ## Samples
 
 | Sample | Seed | Phase error (deg) | Frequency (GHz) | Imbalance (dB) | Swing (mV) |
 |---|---|---|---|---|---|
-| 1 | 1 | 3.3102 | 2.5481 | 0.3853 | 1710.3 |
-| 2 | 2 | 1.4711 | 2.5442 | 0.3867 | 1708.1 |
-| 3 | 3 | 4.1688 | 2.5515 | 0.4173 | 1711.3 |
-| 4 | 4 | 1.715 | 2.5446 | 0.3854 | 1731 |
-| 5 | 5 | 8.186 | 2.5597 | 0.3849 | 1704.2 |
-| 6 | 6 | 4.3951 | 2.5547 | 0.4011 | 1708.4 |
-| 7 | 7 | 3.0844 | 2.5464 | 0.412 | 1715.5 |
-| 8 | 8 | 4.8268 | 2.5539 | 0.3633 | 1707.7 |
-| 9 | 9 | 0.63 | 2.5573 | 0.4158 | 1708.9 |
-| 10 | 10 | 3.182 | 2.5557 | 0.4263 | 1701.7 |
-| 11 | 11 | 0.7165 | 2.5661 | 0.3942 | 1670.4 |
-| 12 | 12 | 8.3105 | 2.5571 | 0.3628 | 1678.5 |
-| 13 | 13 | 3.3861 | 2.5339 | 0.392 | 1717.7 |
-| 14 | 14 | 3.5248 | 2.5556 | 0.396 | 1680.3 |
-| 15 | 15 | 1.8571 | 2.5604 | 0.4016 | 1693.3 |
-| 16 | 16 | -7.185 | 2.5525 | 0.397 | 1698.2 |
-| 17 | 17 | 6.6871 | 2.556 | 0.4144 | 1710.5 |
-| 18 | 18 | -9.3655 | 2.5768 | 0.429 | 1543.8 |
-| 19 | 19 | -6.0364 | 2.5638 | 0.3833 | 1683.7 |
-| 20 | 20 | -4.3199 | 2.5599 | 0.4129 | 1710.7 |
-| 21 | 21 | 2.0852 | 2.5617 | 0.4337 | 1699.4 |
-| 22 | 22 | -0.277 | 2.5415 | 0.3813 | 1720.3 |
-| 23 | 23 | -2.6516 | 2.5576 | 0.3963 | 1685.3 |
-| 24 | 24 | -1.3652 | 2.5515 | 0.4334 | 1714.7 |
-| 25 | 25 | -0.1176 | 2.5787 | 0.3882 | 1671 |
-| 26 | 26 | 0.8604 | 2.5669 | 0.4235 | 1683.9 |
-| 27 | 27 | -1.6306 | 2.5661 | 0.3854 | 1712.7 |
-| 28 | 28 | -2.1043 | 2.5432 | 0.3736 | 1714.8 |
-| 29 | 29 | 3.8282 | 2.5418 | 0.411 | 1722.6 |
-| 30 | 30 | -0.1084 | 2.5485 | 0.3615 | 1705.1 |
+| 1 | 1 | 0.523 | 2.5481 | 0.3817 | 1741.8 |
+| 2 | 2 | -2.998 | 2.5442 | 0.3896 | 1743.6 |
+| 3 | 3 | 0.2338 | 2.5515 | 0.4072 | 1746.9 |
+| 4 | 4 | 1.3996 | 2.5446 | 0.4135 | 1750.1 |
+| 5 | 5 | 3.1168 | 2.5596 | 0.4077 | 1725.1 |
+| 6 | 6 | 2.8196 | 2.5547 | 0.4117 | 1739.2 |
+| 7 | 7 | 3.0117 | 2.5464 | 0.3952 | 1741.8 |
+| 8 | 8 | -1.5631 | 2.5539 | 0.4251 | 1742.1 |
+| 9 | 9 | 0.9506 | 2.5573 | 0.4087 | 1749.9 |
+| 10 | 10 | -0.6707 | 2.5557 | 0.4175 | 1747.7 |
+| 11 | 11 | -1.3763 | 2.5661 | 0.4134 | 1733.6 |
+| 12 | 12 | 4.5789 | 2.5571 | 0.4217 | 1739.4 |
+| 13 | 13 | 0.7409 | 2.5338 | 0.4139 | 1766.3 |
+| 14 | 14 | -2.9772 | 2.5556 | 0.4181 | 1729.7 |
+| 15 | 15 | 2.7809 | 2.5604 | 0.4101 | 1746.4 |
+| 16 | 16 | 2.3639 | 2.5525 | 0.3994 | 1744.3 |
+| 17 | 17 | 1.0477 | 2.556 | 0.4309 | 1731.6 |
+| 18 | 18 | 1.9367 | 2.5768 | 0.4607 | 1711.4 |
+| 19 | 19 | -0.3469 | 2.5638 | 0.4401 | 1722.3 |
+| 20 | 20 | 0.3724 | 2.5599 | 0.3862 | 1735.6 |
+| 21 | 21 | 1.0797 | 2.5617 | 0.3646 | 1718.7 |
+| 22 | 22 | -0.4021 | 2.5415 | 0.379 | 1749.5 |
+| 23 | 23 | -1.1686 | 2.5576 | 0.432 | 1737.1 |
+| 24 | 24 | -0.7179 | 2.5515 | 0.4141 | 1744.5 |
+| 25 | 25 | 1.805 | 2.5787 | 0.4567 | 1726.5 |
+| 26 | 26 | 0.1315 | 2.5669 | 0.4639 | 1732.5 |
+| 27 | 27 | 0.3938 | 2.5661 | 0.4468 | 1733.2 |
+| 28 | 28 | -1.3481 | 2.5432 | 0.4241 | 1742.8 |
+| 29 | 29 | 0.5609 | 2.5417 | 0.4147 | 1743.9 |
+| 30 | 30 | 3.1107 | 2.5485 | 0.3925 | 1758 |
