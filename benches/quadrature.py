@@ -62,18 +62,29 @@ class Search:
         raise spicebench.BenchError(f"no code reaches {target} GHz (code {code}: {low:.4f} to {high:.4f} GHz)")
 
     def tune(self, code, target, left, right):
-        """Tuning voltage by regula falsi between two bracketing points."""
+        """Tuning voltage by the Illinois form of regula falsi between two bracketing points."""
+        (tune_a, freq_a), (tune_b, freq_b) = left, right
+        error_a, error_b = freq_a - target, freq_b - target
+        kept = None
         for _ in range(MAX_TUNE_STEPS):
-            (tune_a, freq_a), (tune_b, freq_b) = left, right
-            tune = tune_a + (target - freq_a) * (tune_b - tune_a) / (freq_b - freq_a)
+            tune = tune_a - error_a * (tune_b - tune_a) / (error_b - error_a)
             tune = min(max(tune, min(tune_a, tune_b) + 1e-3), max(tune_a, tune_b) - 1e-3)
             found = self.frequency(code, tune)
-            if abs(found - target) <= TOLERANCE_GHZ / 4:
+            error = found - target
+            if abs(error) <= TOLERANCE_GHZ / 4:
                 return tune
-            if (found - target) * (freq_a - target) > 0:
-                left = (tune, found)
+
+            # Halve the error of an end kept twice, because the curve is flat at low tune
+            if error * error_a > 0:
+                tune_a, error_a = tune, error
+                if kept == "b":
+                    error_b /= 2
+                kept = "b"
             else:
-                right = (tune, found)
+                tune_b, error_b = tune, error
+                if kept == "a":
+                    error_a /= 2
+                kept = "a"
         raise spicebench.BenchError(f"tuning search at code {code} did not reach {target} GHz in {MAX_TUNE_STEPS} steps")
 
 
