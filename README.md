@@ -18,30 +18,33 @@ helquad is the 2.4 GHz quadrature LO source of a low-power SKY130 radio. A compl
 
 ## Results
 
-The table is the specification table of `signoff run signoff/helquad.toml` on this revision, as .ci/run ran it on 8 cores on 2026-12-23 (schematic with estimated wire loads at four corners: tt at 1.8 V and 27 C, ss_cold at 1.62 V and -40 C, ss_hot at 1.62 V and 125 C with high passives, ff_cold at 1.98 V and -40 C with low passives). No layout is extracted yet, so every figure comes from the schematic. The verdict of that run is SIGNOFF OPEN: the mismatch row is missed and the model row has no bench, and both stand in signoff/pending with the parts not yet built. The last three rows are the project's own, which hold the signed figures to both limits.
+The table is the specification table of `signoff run signoff/helquad.toml` as .ci/run ran it in a fresh clone on 8 cores on 2026-12-24, at four corners: tt at 1.8 V and 27 C, ss_cold at 1.62 V and -40 C, ss_hot at 1.62 V and 125 C with high passives, ff_cold at 1.98 V and -40 C with low passives. In every whole-chain bench helquad_core (the filter and the four limiters) is simulated from its extracted layout (capacitance only), and the other blocks from their schematics with estimated wire loads. signoff marks such a mixed netlist "on the schematic". The limiter_loop row opens the loop inside the limiter, so its deck includes the limiter's schematic, and that row is a schematic figure. The verdict of that run is SIGNOFF OPEN: only the model row is open, and it stands in signoff/pending with the parts not yet built. The last four rows are the project's own: three hold the signed figures to both limits and one holds start-up at fast transistors, 125 C and 1.62 V.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Quadrature phase error, mid code and mid tune, typical | at most 3 | 0.9494 | deg | tt | 0.9494 | 0.9494 | met on the schematic |
-| Quadrature phase error, mid code and mid tune, every corner | at most 3 | 1.7095 | deg | ss_cold | 0.9494 | 1.7095 | met on the schematic |
-| Lowest frequency, code 15 and tune at its low end | at most 2.4 | 2.3194 | GHz | ff_cold | 2.1333 | 2.3194 | met on the schematic |
-| Highest frequency, code 0 and tune at its high end | at least 2.4835 | 2.5364 | GHz | ss_hot | 2.5364 | 2.7631 | met on the schematic |
-| Least overlap of adjacent codes' tuning ranges | at least 0 | 22.9 | MHz | ss_hot | 22.9 | 30.69 | met on the schematic |
-| Quadrature phase error at 2.400, 2.442 and 2.4835 GHz | at most 3 | 1.9715 | deg | ss_hot | 0.879 | 1.9715 | met on the schematic |
-| I/Q amplitude imbalance at the limiter inputs | at most 1 | 0.3522 | dB | ff_cold | 0.0893 | 0.3522 | met on the schematic |
-| Peak differential output of each pair, 30 fF on each output | at least 600 | 1736.4 | mV | ss_hot | 1736.4 | 2114.9 | met on the schematic |
-| Signed quadrature phase error, mean -/+ 3 sigma under mismatch | at least -5, at most 5 | -6.6333 | deg | tt, 3sigma of 30 samples | -6.6333 | 4.7098 | missed on the schematic |
-| Time to 90% of final amplitude from a 1 mV imbalance | at most 100 | 2.107 | ns | ss_cold | 2.107 | 2.107 | met on the schematic |
-| Supply ramp to full-swing quadrature outputs, self-biased limiters included | at most 1000 | 141.79 | ns | ss_hot | 111.38 | 141.79 | met on the schematic |
-| Phase margin of the limiter's self-bias feedback loop | at least 45 | 80.339 | deg | ss_cold | 80.339 | 97.017 | met |
-| Supply current while running, 1.8 V and 27 C | at most 12 | 8.991 | mA | tt | 8.991 | 8.991 | met on the schematic |
+| Quadrature phase error, mid code and mid tune, typical | at most 3 | 0.2977 | deg | tt | 0.2977 | 0.2977 | met on the schematic |
+| Quadrature phase error, mid code and mid tune, every corner | at most 3 | 1.1193 | deg | ss_hot | 0.2977 | 1.1193 | met on the schematic |
+| Lowest frequency, code 15 and tune at its low end | at most 2.4 | 2.3756 | GHz | ff_cold | 2.1928 | 2.3756 | met on the schematic |
+| Highest frequency, code 0 and tune at its high end | at least 2.4835 | 2.6411 | GHz | ss_hot | 2.6411 | 2.8262 | met on the schematic |
+| Least overlap of adjacent codes' tuning ranges | at least 0 | 24.98 | MHz | ss_hot | 24.98 | 32.96 | met on the schematic |
+| Quadrature phase error at 2.400, 2.442 and 2.4835 GHz | at most 3 | 1.3984 | deg | ss_hot | 0.1307 | 1.3984 | met on the schematic |
+| I/Q amplitude imbalance at the limiter inputs | at most 1 | 0.6029 | dB | ss_hot | 0.1961 | 0.6029 | met on the schematic |
+| Peak differential output of each pair, 30 fF on each output | at least 600 | 1670.3 | mV | ss_hot | 1670.3 | 2131.8 | met on the schematic |
+| Signed quadrature phase error, mean -/+ 3 sigma under mismatch | at least -5, at most 5 | -2.3826 | deg | tt, 3sigma of 30 samples | -2.3826 | 1.6728 | met on the schematic |
+| Time to 90% of final amplitude from a 1 mV imbalance | at most 100 | 3.023 | ns | ss_cold | 3.023 | 3.023 | met on the schematic |
+| Supply ramp to full-swing quadrature outputs, self-biased limiters included | at most 1000 | 137.88 | ns | ss_hot | 123.8 | 137.88 | met on the schematic |
+| Phase margin of the limiter's self-bias feedback loop | at least 45 | 74.441 | deg | ss_cold | 74.441 | 96.825 | met |
+| Supply current while running, 1.8 V and 27 C | at most 12 | 10.231 | mA | tt | 10.231 | 10.231 | met on the schematic |
 | Model phase error against the extracted transistors | at most 0.5 |  | deg |  |  |  | not measured |
 | Phase noise at 1 MHz offset, Leeson estimate from .noise | at most -112 |  | dBc/Hz |  |  |  | not measured (stretch) |
-| Signed quadrature phase error, mid code and mid tune | at least -3, at most 3 | 1.7095 | deg | ss_cold | -0.9572 | 1.7095 | met on the schematic |
-| Signed phase error of largest magnitude at 2.400, 2.442 and 2.4835 GHz | at least -3, at most 3 | 1.9715 | deg | ss_hot | -0.9523 | 1.9715 | met on the schematic |
-| Signed imbalance of largest magnitude at the limiter inputs | at least -1, at most 1 | 0.3522 | dB | ff_cold | -0.3376 | 0.3522 | met on the schematic |
+| Signed quadrature phase error, mid code and mid tune | at least -3, at most 3 | 1.1193 | deg | ss_hot | -0.3221 | 1.1193 | met on the schematic |
+| Signed phase error of largest magnitude at 2.400, 2.442 and 2.4835 GHz | at least -3, at most 3 | 1.3984 | deg | ss_hot | -0.3984 | 1.3984 | met on the schematic |
+| Signed imbalance of largest magnitude at the limiter inputs | at least -1, at most 1 | 0.6029 | dB | ss_hot | -0.2539 | 0.6029 | met on the schematic |
+| Start-up at fast transistors, 125 C and 1.62 V | at most 100 | 5.626 | ns | ff_cold temp=125 vdd=1.62 | 5.626 | 5.626 | met on the schematic |
 
-The limiter_loop deck opens the loop inside the limiter, so it includes the limiter's schematic itself and signoff shows its row as met with no view named. It is a schematic figure as well.
+signoff/helquad_core.toml judges the drawn core alone. In the same run it ended SIGNOFF PASS: zero DRC errors (KLayout deck and Magic), an LVS match, extraction, the planted layout fault caught by LVS, and the core-alone phase error at most 1.32 degrees (ss_hot) against the specification's 3, driven through 300 ohm a side with 30 fF on each output.
+
+Outside CI, doc/crossings.md records the shortest bench of each block at the crossings of process, supply, temperature and passives that the four corners leave out, and doc/mismatch_ss_cold.md records 30 mismatch samples at ss_cold. At ss_cold the extracted core gives a mean + 3 sigma of 6.17 degrees, against 4.42 degrees on the schematic. That row is judged at tt only, and the gap stands in signoff/pending.
 
 ## Ports
 
@@ -61,7 +64,7 @@ Each block is one hand-written SPICE subcircuit in cells/. The top level helquad
 
 | Block | Contents |
 |---|---|
-| helquad_bias | Self-biased cascode reference for iref, 1:40 wide-swing cascode tail for the VCO (2.0 mA), 1:60 tail for the buffer (3.0 mA), buffer gate bias, and the quiet node ppf_ref with 3.8 pF of MIM |
+| helquad_bias | Self-biased cascode reference for iref, 1:40 wide-swing cascode tail for the VCO (2.0 mA) whose cascode gate has its own 200 uA diode branch and 2.5 pF of MIM, 1:60 tail for the buffer (3.0 mA), buffer gate bias, and the quiet node ppf_ref with 3.8 pF of MIM |
 | helquad_coil | 2.0 nH with 3.07 ohm in series (Q = 10 at 2.442 GHz), the only lumped model |
 | helquad_vco | Cross-coupled nfet_01v8_lvt pair in an isolated p-well and pfet_01v8_lvt pair, pfet_01v8 inversion-mode varactor pair AC-coupled to the tank |
 | helquad_capbank | Four binary-weighted bits of unit cap_mim_m3_1 with nfet_01v8 switches, one static inverter a bit biasing the switch nodes |

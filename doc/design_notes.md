@@ -21,16 +21,16 @@ The buffer adds almost no 3rd harmonic of its own (0.31 % in its block bench). T
 
 ## Phase error by term
 
-The plan holds the phase error to 1.5 degrees at every corner, with at most 0.8 degree from the filter's imbalance times the limiter's AM-to-PM. The split below comes from three runs on the extracted core: the whole IP at code 8 and mid tune (`signoff sim signoff/helquad.toml function`), the core alone driven by a pure sine through 300 ohm a side at 2.442 GHz (`signoff sim signoff/helquad_core.toml core_alone`), and the limiter's AM-to-PM from its block bench on the schematic (limiter_drive, 2.83 deg/dB from core_edges at ss_cold). The filter term is the phase of the filter outputs' fundamentals in the core-alone run. The AM-to-PM term is the core-alone imbalance times the AM-to-PM. The limiter and skew term is what the core-alone error leaves after those two, and the harmonics term is the whole IP's error less the core-alone error.
+The plan holds the phase error to 1.5 degrees at every corner, with at most 0.8 degree from the filter's imbalance times the limiter's AM-to-PM. The split below comes from the CI run of 2026-12-24 (.ci/run on 8 cores), with the core extracted: the whole IP at code 8 and mid tune (function bench of signoff/helquad.toml) and the core alone driven by a pure sine through 300 ohm a side at 2.442 GHz (core_alone bench of signoff/helquad_core.toml). The AM-to-PM comes from the limiter's block bench on the schematic (limiter_drive, and 2.83 deg/dB from core_edges at ss_cold). The filter term is the phase of the filter outputs' fundamentals in the core-alone run. The AM-to-PM term is the core-alone imbalance times the AM-to-PM. The limiter and skew term is what the core-alone error leaves after those two, and the harmonics term is the whole IP's error less the core-alone error.
 
 | Corner | Whole IP (deg) | Filter (deg) | AM-to-PM (deg) | Limiter and skew (deg) | Harmonics (deg) | Core-alone imbalance (dB) |
 |---|---|---|---|---|---|---|
-| tt | -0.64 | -0.30 | -0.49 | -0.10 | +0.25 | -0.26 |
-| ss_cold | +0.86 | -0.27 | +0.73 | +1.27 | -0.87 | +0.26 |
-| ss_hot | +0.84 | -0.29 | +1.34 | +0.02 | -0.23 | +0.52 |
-| ff_cold | -0.61 | -0.30 | +0.21 | +0.04 | -0.56 | +0.15 |
+| tt | -0.30 | -0.06 | -0.48 | +0.01 | +0.23 | -0.25 |
+| ss_cold | +1.02 | -0.12 | +0.76 | +0.45 | -0.07 | +0.27 |
+| ss_hot | +1.12 | -0.14 | +1.37 | +0.09 | -0.20 | +0.54 |
+| ff_cold | -0.32 | -0.03 | +0.20 | +0.24 | -0.73 | +0.15 |
 
-The total stays within 1.5 degrees at every corner, but two terms exceed their shares. At ss_hot the drawn filter's wiring (about 19 fF on each middle node and output) raises the imbalance from 0.29 dB (schematic) to 0.52 dB, so the AM-to-PM term is 1.34 degrees against 0.8. At ss_cold the drawn limiters' own wiring slows their internal nodes, so they convert the same imbalance into more phase. Removing the limiters' wiring from the extracted netlist brings the core-alone error at ss_cold from 1.73 to 0.21 degree. In the whole IP the tank's 3rd harmonic pulls the other way at ss_cold, ss_hot and ff_cold, which is why the totals are smaller than the core-alone figures. The budget is met in total and missed by term. Because the harmonics term partly cancels the others, a change that lowers the tank's 3rd harmonic would move the whole IP's error at ss_cold toward the core-alone 1.73 degrees, which still meets the specification's 3 degrees.
+The total stays within 1.5 degrees at every corner, and the quadrature bench's worst in band is 1.40 degrees (ss_hot). The AM-to-PM term exceeds its 0.8 degree share at ss_hot, where the drawn filter's wiring raises the imbalance from 0.29 dB (schematic) to 0.54 dB, and the limiter converts 2.56 degrees a dB. The tank's 3rd harmonic pulls the other way there, so a change that lowers it would move the whole IP's error at ss_hot toward the core-alone 1.32 degrees, which still meets the specification's 3 degrees.
 
 ## Failures and fixes
 

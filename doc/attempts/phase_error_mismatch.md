@@ -14,7 +14,7 @@ The next attempt is to AC-couple inverter 2 through about 45 fF with its own 50 
 
 Inverter 2 of each limiter is now AC-coupled through its own 8.2 um MIM and self-biased through its own 50 kohm of res_high_po, and inverter 3 has grown from a half unit to one unit, so the first DC-coupled interface (inverter 2 into inverter 3) has the device sizes of the first cut's (inverter 1 into inverter 2). The whole-chain benches now start the tank with a charge kick after a balanced operating point and read the last 10 cycles of a 34 ns run.
 
-The mismatch bench at tt on the schematic (`signoff sim signoff/helquad.toml mismatch --corner tt`, 30 samples, before the MIM grew from 8.0 to 8.2 um and with a 20 ns run) gave a sigma of 0.692 degree and a mean minus 3 sigma of -3.10 degrees, so the row is met with 1.9 degrees to spare. With the drawn core extracted, the 8.2 um MIM and the 34 ns run, the same bench (`signoff sim signoff/helquad.toml mismatch --corner tt`, 30 samples) gives samples from -3.18 to 1.48 degrees, a sigma of 1.20 degree and a mean minus 3 sigma of -4.17 degrees, so the row is met on the extracted core with 0.83 degree to spare. The drawn core delivers 49 mV rather than 57 mV to the limiters and its wiring slows their internal nodes, and both move the edges further for each mV of offset. The larger sigma was not split by source.
+The mismatch bench at tt on the schematic (`signoff sim signoff/helquad.toml mismatch --corner tt`, 30 samples, before the MIM grew from 8.0 to 8.2 um and with a 20 ns run) gave a sigma of 0.692 degree and a mean minus 3 sigma of -3.10 degrees, so the row is met with 1.9 degrees to spare. With the drawn core extracted (final drawing of the limiters), the 8.2 um MIM and the 34 ns run, the same row in the CI run of 2026-12-24 (`signoff run signoff/helquad.toml`, 30 samples at tt) reads a mean of -0.36 degree, a sigma of 0.68 degree and a mean -/+ 3 sigma of -2.38 and +1.67 degrees, so the row is met on the extracted core with 2.6 degrees to spare. An earlier drawing of the limiters, with about 15 fF on each gate behind a coupling MIM, gave -4.17 degrees there.
 
 ### Reconciliation of chain delay with the whole IP
 
