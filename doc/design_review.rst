@@ -22,7 +22,8 @@ no covering run yet.
      - Linear buffer with source degeneration and an output pole near 4 GHz, 0.5 % or less of added
        3rd harmonic. Imbalance is taken from DFT fundamentals.
      - function and quadrature benches (buffer_hd3_pct is printed by function); tests of a known
-       3rd harmonic in tests/test_measure.py. The model's harmonics are *open* until the model exists.
+       3rd harmonic in tests/test_measure.py; the model bench carries the 2nd to 5th harmonics
+       through the filter and prints the buffer's 3rd (model_agreement row).
    * - R2
      - With the filter driven on all four inputs, its image becomes 2.2 degrees of phase error at
        every frequency and the mismatch row fails.
@@ -50,8 +51,8 @@ no covering run yet.
      - Risk
      - The model reads all eight R, eight C and the extracted net capacitances. The layout shields
        the output routes and draws each ring closure like the other paths.
-     - tests/test_extracted_core.py (outputs within 0.1 fF on the extracted core). The model's part
-       is *open* until the model exists.
+     - tests/test_extracted_core.py (outputs within 0.1 fF on the extracted core); model_agreement
+       row, whose model reads every filter part and wiring capacitor from the extracted netlist.
    * - R6
      - A varactor with its gate at the tank common mode inverts only when vtune is above vdd, so
        the tuning pin moves a small part of the span.
@@ -119,8 +120,9 @@ the specification, the plan and the first cut's results by a reader who had no p
        adds an amplitude-only delay to the filter crossings is about 1 degree off.
      - Blocks the model
      - The limiter bench prints its transfer from input to inverter 2's gate at f0, 3 f0 and 5 f0.
-     - limiter_drive at four corners (transfer_f0, _3f0 and _5f0, in dB and degrees). The model's
-       use of it is *open* until the model exists.
+     - limiter_drive at four corners (transfer_f0, _3f0 and _5f0, in dB and degrees);
+       model_agreement row. The small-signal transfer overstates the harmonics' weight (M1 below),
+       so the model measures it at the operating amplitude.
    * - R13
      - AM-to-PM times the filter's imbalance was budgeted at 0.3 degree but gives up to 0.7 degree.
      - Risk
@@ -145,7 +147,8 @@ the specification, the plan and the first cut's results by a reader who had no p
      - Risk
      - AM-to-PM is the mean of the rising and falling edge shifts, with the duty part printed apart,
        and checked against the core.
-     - limiter_drive and core_edges at four corners (they agree within 5 %).
+     - limiter_drive and core_edges at four corners (they agree within 5 %); model_agreement row,
+       whose model keeps both edges apart (M2 below).
    * - R17
      - The VCO tail's cascode gate was the iref pin, which the tail's 2nd harmonic moved by 46 mV
        with an 8 ns time constant, so frequency drifted for 30 ns.
@@ -202,3 +205,58 @@ Drawing the core changed the plan's matching, so the change is kept here with it
        their heads at the nodes they serve. The gates now carry about 6 fF.
      - The 30-sample run at ss_cold (`make mismatch-ss-cold`, outside CI). The gap to the schematic
        is still *open*.
+
+Model
+-----
+
+Building the error model against the extracted transistors found four faults in the way the plan
+described the limiter and the drawn core. Each case below is from the model bench at code 8 and mid
+tune (`signoff sim signoff/helquad.toml model`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Applying the limiter's small-signal transfer to each harmonic, as R12 planned, gives the 3rd
+       harmonic a weight of 0.42 at 56 degrees at inverter 2's gate (schematic limiter, tt). The edge
+       shifts of a limiter driven at its operating amplitude give 0.16 at about 150 degrees, and 0.06
+       to 0.09 for the drawn limiter, so the model read -1.57 degrees against the whole IP's -0.30.
+     - Blocks
+     - The weight of the 2nd, 3rd and 5th harmonics at each edge's decision is measured from the
+       edge shifts that a 4, 5 and 2 % harmonic at two phases gives at the operating amplitude.
+     - model_agreement row; tests/test_model.py (fit of a known weight).
+   * - M2
+     - A differential output crosses where its two single-ended edges cross, and the limiter's
+       rising output is slower than its falling one (43 against 62 V/ns at ff_cold). The mean of
+       the two edge times, as R16 planned, reads 0.12 to 0.15 degree off at tt.
+     - Risk
+     - Delays and harmonic weights are kept for each edge, and the crossing is the slope-weighted
+       time of the two edges.
+     - model_agreement row; tests/test_model.py (one capacitor doubled, at two edge weights).
+   * - M3
+     - The drawn limiter is slower than its schematic (190 against 160 ps at ff_cold) and weighs the
+       harmonics differently. With the schematic limiter the model was 0.87 degree off at ff_cold,
+       and with the drawn one 0.30 degree, both before M4 was found.
+     - Blocks
+     - The model's limiter is the 0 degree limiter cut from the extracted core that the run
+       simulates.
+     - model_agreement row at four corners.
+   * - M4
+     - In the drawn core a limiter's first gate sees 0.11 fF of wiring to its neighbour's second
+       gate (0 from 90, 90 from 270, 270 from 180). It moves the quadrature at the limiter inputs by
+       +0.17 degree, which a model of equal limiter loads misses. An AC run of the extracted core at
+       ff_cold gives -0.044 degree, the model -0.216 degree without this wiring and -0.044 degree
+       with it.
+     - Risk
+     - The model reads these capacitors from the netlist and adds both the current that they inject
+       into the filter output and their share at the limiter's decision. A shield between the
+       neighbours' gates would remove them. The layout was not changed, because the effect is within
+       the budget and of the opposite sign to the filter's own error.
+     - model_agreement row; tests/test_model.py (the netlist reader).
+

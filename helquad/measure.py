@@ -137,6 +137,42 @@ def harmonics(time, value, fundamental, start=None, cycles=10, orders=(1, 3, 5),
     return {order: 2.0 * np.mean(samples * np.exp(-order * phase)) for order in orders}
 
 
+def edge_delays(time, output, level, frequency, first, start, cycles):
+    """Delays from an inverting stage's input fundamental to its output, and the output's slopes.
+
+    first is the input's fundamental as harmonics() gives it over the last `cycles` whole cycles.
+    Each rising (falling) zero crossing of that fundamental after start is paired with the next
+    falling (rising) crossing of output through level, so a delay is taken modulo one period and
+    then put within half a period of the median. Returns ({"rise": s, "fall": s}, (rising slope,
+    falling slope)), the slopes being mean magnitudes in V/s at the crossings.
+    """
+    time, output = _check(time, output)
+    if frequency <= 0 or cycles < 3 or abs(first) == 0:
+        raise MeasureError("edge delays need a positive frequency, 3 cycles or more and a fundamental")
+    period = 1.0 / frequency
+    begin = time[-1] - cycles * period
+    steps = np.gradient(output, time)
+    delays, slopes = {}, {}
+    for edge, edge_out, phase in (("rise", "fall", -math.pi / 2), ("fall", "rise", math.pi / 2)):
+        # Re(X1 exp(jw(t - begin))) crosses zero where its phase is -pi/2 rising and +pi/2 falling
+        offset = ((phase - np.angle(first)) % (2 * math.pi)) / (2 * math.pi * frequency)
+        outputs = crossings(time, output, edge_out, level)
+        found = []
+        for cycle in range(-1, cycles):
+            moment = begin + offset + cycle * period
+            later = outputs[outputs > moment]
+            if moment >= start and len(later):
+                found.append(later[0] - moment)
+        if len(found) < cycles - 2:
+            raise MeasureError(f"{len(found)} output edges after {edge} input crossings, {cycles - 2} needed")
+        found = np.array(found)
+        found = found - period * np.round((found - np.median(found)) / period)
+        delays[edge] = float(np.mean(found))
+        late = outputs[outputs >= start]
+        slopes[edge_out] = float(np.mean(np.abs(np.interp(late, time, steps))))
+    return delays, (slopes["rise"], slopes["fall"])
+
+
 def imbalance_db(time, i_diff, q_diff, fundamental, start=None, cycles=10):
     """Signed amplitude imbalance, 20 log10 of the I fundamental over the Q fundamental."""
     first_i = abs(harmonics(time, i_diff, fundamental, start, cycles, (1,))[1])

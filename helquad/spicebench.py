@@ -111,6 +111,20 @@ def fail(message):
 
 # Whole-chain decks for command benches
 
+def fixture_sources(trims):
+    """The testbench fixture's supply, reference, tuning and trim sources, as benches/fixture.spice has them.
+
+    trims gives each trim pin's level in units of vdd, for example {bit} for an .param bit, or 1.
+    """
+    lines = ["* supply, reference and tuning as in the testbench fixture",
+             "vsupply vdd_pad 0 {vdd}", "rsupply vdd_pad vdd 0.2",
+             "iiref vdd iref 50u", "riref vdd iref 10meg",
+             "vtune_source tune_pin 0 {tune}", "rtune tune_pin vtune 1k", "", "* trim word"]
+    for bit in range(3, -1, -1):
+        lines += [f"vtrim{bit} trim{bit}_pin 0 {{{trims[bit]}*vdd}}", f"rtrim{bit} trim{bit}_pin trim{bit} 1k"]
+    return "\n".join(lines) + "\n"
+
+
 TANK_START = """* start near full amplitude
 ikick xdut.tank_n xdut.tank_p pwl(0 0 10p 15m 90p 15m 100p 0)
 .options method=gear reltol=1e-4

@@ -427,10 +427,51 @@ def stack(canvas, x, y, bottom="met1"):
 # symmetric about the centre, so a linear gradient moves the pair's halves in
 # opposite directions and the quadrature only in second order.
 PHASES = ["0", "90", "270", "180"]
-STAGE1 = {"0": ("m0", "ref"), "90": ("m90", "in_n"), "180": ("m180", "ref"), "270": ("m270", "in_p")}
-STAGE2 = {"0": ("p0", "m90"), "90": ("p90", "m180"), "180": ("p180", "m270"), "270": ("p270", "m0")}
-RES1_INPUT = {"0": "in_p", "90": "ref", "180": "in_n", "270": "ref"}
 INPUTS = ["in_p", "ref", "in_n"]
+SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "helquad_ppf.spice")
+
+
+def read_filter(path=SCHEMATIC):
+    """Nets of each leg and units of each stage, from the filter's schematic.
+
+    The drawing follows the schematic, so LVS compares the drawing against itself only
+    where the drawing code places or wires something wrongly. Returns the stage 1
+    capacitor nets, the stage 2 capacitor nets, the stage 1 resistors' input nets and
+    the unit counts of both stages.
+    """
+    legs = {"xc1": {}, "xc2": {}, "xr1": {}, "xr2": {}}
+    with open(path) as netlist:
+        for line in netlist:
+            words = line.split()
+            if not words or words[0].startswith(("*", ".")):
+                continue
+            group, _, rest = words[0].partition("_")
+            phase = rest.split("_")[0]
+            if group not in legs or phase not in PHASES:
+                raise SystemExit(f"{path}: unexpected element {words[0]}")
+            legs[group].setdefault(phase, []).append((words[1], words[2]))
+    stage1, stage2, inputs, counts = {}, {}, {}, {}
+    for group, table in (("xc1", stage1), ("xc2", stage2)):
+        counts[group] = {len(legs[group].get(phase, [])) for phase in PHASES}
+        if len(counts[group]) != 1 or 0 in counts[group]:
+            raise SystemExit(f"{path}: {group} legs of unequal size, which the columns can't draw")
+        for phase in PHASES:
+            nets = set(legs[group][phase])
+            if len(nets) != 1:
+                raise SystemExit(f"{path}: the units of {group}_{phase} sit on different nets")
+            top, bottom = nets.pop()
+            table[phase] = (top, bottom)
+    for phase in PHASES:
+        (first, second), = legs["xr1"][phase]
+        if second != f"m{phase}" or legs["xr2"][phase] != [(f"m{phase}", f"p{phase}")]:
+            raise SystemExit(f"{path}: the resistors of phase {phase} are not wired as the drawing places them")
+        if stage1[phase][0] != f"m{phase}" or stage2[phase][0] != f"p{phase}":
+            raise SystemExit(f"{path}: a capacitor of phase {phase} does not start at its own node")
+        inputs[phase] = first
+    return stage1, stage2, inputs, (counts["xc1"].pop(), counts["xc2"].pop())
+
+
+STAGE1, STAGE2, RES1_INPUT, (UNITS1, UNITS2) = read_filter()
 
 # Slice pitch leaves room for a shield between one slice's spine and the next column;
 # at 4.2 um without shields the 90 and 270 degree outputs coupled by 0.8 fF
@@ -528,7 +569,7 @@ def draw_filter(canvas, x0, y_top, x_left, spines):
     vss_left, vss_right = spines
 
     # Stage 1 capacitors, tabs below for the drops to the inputs
-    columns, y, (ring_left, ring_right) = mim_columns(canvas, xs, y_top, 7, "bottom")
+    columns, y, (ring_left, ring_right) = mim_columns(canvas, xs, y_top, UNITS1, "bottom")
     stage1_pads = columns[0]["pads"]
     ring1_y = y + 0.5
     tie_ring(canvas, vss_left, ring_left, ring1_y)
@@ -630,7 +671,7 @@ def draw_filter(canvas, x0, y_top, x_left, spines):
 
     # Stage 2 capacitors, tabs above for the drops from the links
     y = min(link_y.values()) - 1.1
-    columns, y_bottom, (ring_left, ring_right) = mim_columns(canvas, xs, y, 4, "top")
+    columns, y_bottom, (ring_left, ring_right) = mim_columns(canvas, xs, y, UNITS2, "top")
     ring2_y = y_bottom + 0.5
     tie_ring(canvas, vss_left, ring_left, ring2_y)
     tie_ring(canvas, vss_right, ring_right, ring2_y)

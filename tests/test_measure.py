@@ -232,3 +232,68 @@ def test_ready_refuses_late_swing():
     time, value = growing(delay=380e-9, length=400e-9)
     with pytest.raises(MeasureError):
         measure.ready_time(time, value, 0.6)
+
+
+# Edge delays of an inverting stage
+
+EDGE_F = 2.5e9
+EDGE_T = 1 / EDGE_F
+
+
+def inverted_stage(delay, offset, duration=12e-9, step=0.5e-12):
+    """Input sin(wt) and an inverting output that switches where sin(w(t - delay)) crosses -offset."""
+    time = np.arange(0, duration, step)
+    drive = np.sin(2 * np.pi * EDGE_F * time)
+    output = 0.9 - 0.9 * np.tanh(40 * (np.sin(2 * np.pi * EDGE_F * (time - delay)) + offset))
+    return time, drive, output
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.2, -0.2])
+def test_edge_delays_known(offset):
+    delay = 60e-12
+    time, drive, output = inverted_stage(delay, offset)
+    first = measure.harmonics(time, drive, EDGE_F, 4e-9, 12, (1,))[1]
+    found, _ = measure.edge_delays(time, output, 0.9, EDGE_F, first, 4e-9, 12)
+    shift = np.arcsin(offset) / (2 * np.pi * EDGE_F)
+    print(f"offset {offset}: rise {found['rise'] * 1e12:.3f} ps, fall {found['fall'] * 1e12:.3f} ps")
+    # a positive offset makes the output fall early after a rising input and rise late after a falling one
+    assert found["rise"] == pytest.approx(delay - shift, abs=0.3e-12)
+    assert found["fall"] == pytest.approx(delay + shift, abs=0.3e-12)
+
+
+def test_edge_delay_near_one_period_keeps_one_branch():
+    delay = 0.995 * EDGE_T
+    time, drive, output = inverted_stage(delay, 0.0)
+    first = measure.harmonics(time, drive, EDGE_F, 4e-9, 12, (1,))[1]
+    found, _ = measure.edge_delays(time, output, 0.9, EDGE_F, first, 4e-9, 12)
+    for value in found.values():
+        assert value == pytest.approx(delay, abs=0.5e-12) or value == pytest.approx(delay - EDGE_T, abs=0.5e-12)
+
+
+def test_edge_slopes_in_order_rising_then_falling():
+    # a trapezoid that rises over 40 ps and falls over 10 ps, falling as its input rises
+    corners = []
+    for cycle in range(30):
+        start = cycle * EDGE_T
+        corners += [(start - 5e-12, 1.8), (start + 5e-12, 0.0), (start + EDGE_T / 2 - 20e-12, 0.0),
+                    (start + EDGE_T / 2 + 20e-12, 1.8)]
+    time = np.arange(0, 12e-9, 0.5e-12)
+    output = np.interp(time, [c[0] for c in corners], [c[1] for c in corners])
+    drive = np.sin(2 * np.pi * EDGE_F * time)
+    first = measure.harmonics(time, drive, EDGE_F, 4e-9, 12, (1,))[1]
+    _, (rising, falling) = measure.edge_delays(time, output, 0.9, EDGE_F, first, 4e-9, 12)
+    print(f"rising {rising * 1e-9:.1f} V/ns, falling {falling * 1e-9:.1f} V/ns")
+    assert rising == pytest.approx(1.8 / 40e-12, rel=0.05)
+    assert falling == pytest.approx(1.8 / 10e-12, rel=0.05)
+
+
+def test_edge_delays_need_edges_and_a_fundamental():
+    time = np.arange(0, 12e-9, 0.5e-12)
+    flat = np.full_like(time, 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_delays(time, flat, 0.9, EDGE_F, 1j, 4e-9, 12)
+    _, drive, output = inverted_stage(60e-12, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_delays(time, output, 0.9, EDGE_F, 0j, 4e-9, 12)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_delays(time[:3], output[:3], 0.9, EDGE_F, 1j, 4e-9, 12)

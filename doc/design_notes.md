@@ -32,6 +32,37 @@ The plan holds the phase error to 1.5 degrees at every corner, with at most 0.8 
 
 The total stays within 1.5 degrees at every corner, and the quadrature bench's worst in band is 1.40 degrees (ss_hot). The AM-to-PM term exceeds its 0.8 degree share at ss_hot, where the drawn filter's wiring raises the imbalance from 0.29 dB (schematic) to 0.54 dB, and the limiter converts 2.56 degrees a dB. The tank's 3rd harmonic pulls the other way there, so a change that lowers it would move the whole IP's error at ss_hot toward the core-alone 1.32 degrees, which still meets the specification's 3 degrees.
 
+## Error model against the transistors
+
+The model (helquad/model.py) solves the loaded filter at f0 to 5 f0 from the netlist that the run simulates, with the buffer as a Norton source, and takes each limiter's decision from its input waveform, its delay against amplitude and the weights of the harmonics at its decision. The model bench (benches/model.py) measures every parameter at the corner and then runs the whole IP at codes 0, 8 and 15 at mid tune. The figures below are from `signoff sim signoff/helquad.toml model` at each corner, run on 2026-12-24 with the core extracted; they are model figures beside transistor figures.
+
+| Corner | Code 0 model / whole IP (deg) | Code 8 model / whole IP (deg) | Code 15 model / whole IP (deg) | Largest difference (deg) |
+|---|---|---|---|---|
+| tt | +0.052 / +0.019 | -0.253 / -0.298 | -0.387 / -0.436 | 0.049 |
+| ss_cold | SS0 | SS8 | SS15 | SSW |
+| ss_hot | +1.798 / +1.788 | +1.166 / +1.119 | +0.667 / +0.604 | 0.063 |
+| ff_cold | -0.522 / -0.579 | -0.283 / -0.322 | +0.040 / +0.023 | 0.057 |
+
+The imbalance at the limiter inputs agrees within 0.01 dB and the quadrature of their fundamentals within 0.015 degree at every corner and code. Four steps were needed to get there, each kept as a finding of the design review (M1 to M4).
+
+**Harmonics at the decision.** The first model applied the limiter's small-signal transfer to each harmonic and read -1.57 degrees at tt and code 8, against the whole IP's -0.30. The predicted waveforms at the limiter inputs matched the whole IP's within a few percent and a few degrees in every harmonic, so the fault was in the decision. A limiter driven near 55 mV is not the linear front end that the small-signal transfer describes. The model now measures the weight of the 2nd, 3rd and 5th harmonics at each edge from the shift that a small harmonic at two phases gives at the operating amplitude.
+
+**Differential crossing.** The mean of the rising and falling edge times put the crossing of ip - in 0.12 to 0.15 degree away from where a transient of the same limiters puts it, because the rising output (PMOS) is slower than the falling one. Two straight edges cross at their slope-weighted time, which the model now uses with each edge's own delay curve.
+
+**Drawn limiter.** With the schematic limiter the model was 0.87 degree off at ff_cold. The drawn limiter is about 30 ps slower there and weighs the harmonics less. The model's limiter is now the 0 degree limiter cut from the extracted core (every device and wiring capacitor reached from its input), simulated one case a run. Twenty-seven cases in one transient took more than 7 minutes, because every limiter's edges held the time step down. One case a run in one ngspice session takes about 5 s a case.
+
+**Wiring between limiters.** An AC run of the extracted core at ff_cold put the quadrature of the limiter inputs at -0.044 degree, where the model of the filter alone gave -0.216 degree. The filter part of the model matched the extracted filter without its limiters to 0.001 degree, so the difference came from the limiters. Each limiter's first gate has 0.11 fF of wiring to a neighbour's second gate, which carries about 3.6 times the signal. The model now reads these capacitors from the netlist and reproduces the AC run (-0.0436 degree). A vss shield between neighbouring limiters would remove the coupling, but it pulls against the filter's own error and was left in place.
+
+**Planted fault in the filter.** The second planted circuit fault wires the second stage's ring closure to m90 instead of m0 in the filter's schematic (tests/faults/ppf_closure_on_wrong_middle.patch). The layout script takes each leg's nets and unit count from that schematic, so the drawn core follows the slip and LVS still passes, and the function row catches it at tt (18.49 degrees). The model follows it as well. With the fault applied, the model bench at tt read:
+
+| Code | Model (deg) | Whole IP (deg) | Imbalance, model / whole IP (dB) |
+|---|---|---|---|
+| 0 | +18.735 | +19.558 | +1.986 / +1.990 |
+| 8 | +17.717 | +18.493 | +2.057 / +2.063 |
+| 15 | +17.010 | +17.705 | +2.157 / +2.164 |
+
+The model moves from -0.25 to +17.7 degrees at code 8, within 0.83 degree of the whole IP, so the model_agreement row is missed under this fault, though the fault is planted on the function row.
+
 ## Failures and fixes
 
 **VCO stack at ss_cold.** The first core (nfet_01v8_lvt 40/0.15 um with its body on vss, pfet_01v8_lvt 80/0.35 um) left -0.03 V for the tail at ss, -40 C and 1.62 V. The gate drops were cut by widening both pairs (375/0.35 and 640/0.35 um) and by tying the NMOS body to its source in an isolated p-well, which gains 48 mV. The tail node now sits at 0.326 V at DC there.
