@@ -29,7 +29,7 @@ signoff: layout
 clean:
 	rm -rf build
 
-.PHONY: crossings mismatch-ss-cold
+.PHONY: crossings mismatch-ss-cold model-records
 
 # Run the shortest bench of each block at the corner crossings, outside CI, into doc/crossings.md
 crossings: layout
@@ -39,8 +39,26 @@ crossings: layout
 mismatch-ss-cold: layout
 	$(PYTHON) scripts/mismatch_ss_cold.py
 
+# Sweep the model over band and RC spread at every corner and draw 10,000 mismatch samples
+# at tt, outside CI, into doc/model_records.md
+model-records: layout
+	$(PYTHON) scripts/model_records.py
+
 .PHONY: layout
 
 # Draw helquad_core into build/gds/helquad_core.gds
 layout: deps
 	$(PYTHON) scripts/layout_core.py
+
+.PHONY: plots plot-deps
+
+# Draw the datasheet's plots into doc/img from signoff run folders, outside CI,
+# for example make plots PLOT_BUILDS="build/plots/sim_quadrature_tt build/plots/sim_model_tt"
+PLOT_BUILDS ?= build/signoff/helquad
+
+plots: deps plot-deps
+	$(PYTHON) scripts/plots.py $(addprefix --build ,$(PLOT_BUILDS))
+
+# Install matplotlib where it is missing
+plot-deps:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib

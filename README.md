@@ -73,17 +73,19 @@ Each block is one hand-written SPICE subcircuit in cells/. The top level helquad
 | helquad_limiter | Five lvt inverters. Inverters 1 and 2 each AC-coupled through their own MIM (153 and 140 fF) and self-biased through 50 kohm of res_high_po |
 | helquad_core | helquad_ppf and four identical helquad_limiter instances, drawn by scripts/layout_core.py and simulated from its extracted layout |
 
-The design notes (doc/design_notes.md) keep each design failure with its cause and fix, and doc/notes/ holds each block's own bench results. doc/design_review.rst keeps the findings of the design review and the runs that cover them.
+The IP has no logic. The trim word is static, and the capacitor bank's four inverters are simulated as transistors with the rest, so there is no logic bench and no digital flow.
+
+The datasheet (doc/datasheet.md) is the user guide, with the results at every corner and the main curves. The design notes (doc/design_notes.md) keep each design failure with its cause and fix, and doc/notes/ holds each block's own bench results. doc/design_review.rst keeps the findings of the design review and the runs that cover them.
 
 ## Layout
 
 ![helquad_core as drawn](doc/img/helquad_core.png)
 
-helquad_core is drawn by scripts/layout_core.py with klayout.db on the kit's layers (10201 um2). The filter is four slices side by side in the order 0, 90, 270, 180 with a dummy slice at each end, so each pair of opposite phases is symmetric about the centre. A slice holds its stage 1 capacitor as one column of seven unit MIMs, its two resistor legs (one res_high_po segment each) and its stage 2 capacitor as a column of four units, and the arrays sit in a ring of dummies tied to vss. Each ring closure is drawn like the other three paths. The four limiters are identical instances in one orientation below the filter, and the four filter-to-limiter routes have the same length with vss shields on both sides. Every port is labelled on metal in the top cell. Extracted with capacitance only, each middle node and output carries about 19 fF of wiring, and the four outputs agree within 0.07 fF. The picture is rendered from the GDS by scripts/render_core.py.
+helquad_core is drawn by scripts/layout_core.py with klayout.db on the kit's layers (10201 um2). The script takes the nets of each filter leg and the unit count of each stage from the filter's schematic, so the drawing follows the schematic and LVS checks how it is placed and wired. The filter is four slices side by side in the order 0, 90, 270, 180 with a dummy slice at each end, so each pair of opposite phases is symmetric about the centre. A slice holds its stage 1 capacitor as one column of seven unit MIMs, its two resistor legs (one res_high_po segment each) and its stage 2 capacitor as a column of four units, and the arrays sit in a ring of dummies tied to vss. Each ring closure is drawn like the other three paths. The four limiters are identical instances in one orientation below the filter, and the four filter-to-limiter routes have the same length with vss shields on both sides. Every port is labelled on metal in the top cell. Extracted with capacitance only, each middle node and output carries about 19 fF of wiring, and the four outputs agree within 0.07 fF. The picture is rendered from the GDS by scripts/render_core.py.
 
 ## Getting started
 
-The project needs the sign-off command `signoff`, ngspice, Magic, KLayout, the SKY130 PDK under $PDK_ROOT and Python 3. The Makefile installs NumPy, pytest and the klayout module where they are missing. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
+The project needs the sign-off command `signoff`, ngspice, Magic, KLayout, the SKY130 PDK under $PDK_ROOT and Python 3. The Makefile installs NumPy, pytest and the klayout module where they are missing, and matplotlib for `make plots`. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 
 Draw the core and run the function bench at the typical corner, which prints its figures:
 
@@ -102,6 +104,8 @@ Other targets are:
 | `make signoff` | The whole sign-off run of signoff/helquad_core.toml and signoff/helquad.toml |
 | `make crossings` | The shortest bench of each block at the corner crossings, outside CI, into doc/crossings.md |
 | `make mismatch-ss-cold` | The 30-sample mismatch run at ss_cold, outside CI, into doc/mismatch_ss_cold.md |
+| `make model-records` | The error model's sweeps over the band and the RC spread, and 10,000 mismatch draws, outside CI, into doc/model_records.md |
+| `make plots` | The datasheet's plots in doc/img/, from the run folders of a sign-off run (`PLOT_BUILDS`, default build/signoff/helquad) |
 
 CI (.ci/run) draws the core, runs the tests and then `signoff run` on every configuration in signoff/, and prints signoff/pending. `python3 scripts/render_core.py` renders the drawn core into doc/img/helquad_core.png.
 
@@ -117,9 +121,13 @@ CI (.ci/run) draws the core, runs the tests and then `signoff run` on every conf
 | powerup | deck | vdd, iref, vtune and the trim pins ramped from 0 V in 100 ns | ready_ns |
 | limiter_loop | deck | Loop gain of both self-bias loops of a limiter, each opened by a DC-closed, AC-open probe | phase_margin_deg (the worse loop) |
 | supply | deck | Average supply current over 10 cycles while running | idd_ma |
+| model | command | Block runs for every parameter of the error model, then the whole IP at codes 0, 8 and 15 at mid tune | agreement_deg |
+| phase_noise | command | .noise of the tank and the core devices at code 8 and mid tune, Leeson estimate | pn_1mhz_dbc (stretch) |
 
 Phase error is 360 f (tQ - tI) - 90 degrees, where tI and tQ are rising zero crossings of v(ip) - v(in) and v(qp) - v(qn), and each I crossing is paired with the first Q crossing after it. The error is wrapped to +/-180 degrees, so Q leading I reads 180 degrees. The function and quadrature figures are magnitudes, and the signed values are held to both limits by the project's own rows. Amplitude imbalance is 20 log10 of the ratio of the DFT fundamentals of the differential I and Q at the limiter inputs, over whole cycles. Swing is half the peak-to-peak of each differential output.
 
 Every bench but startup and powerup starts the tank near full amplitude with 1.2 pC of differential charge after a balanced operating point, so every AC-coupled node starts where the operating point found it. The phase error settles with a time constant near 7 ns at ss_cold after that, so the function, mismatch, supply and final quadrature runs last 34 ns and read their last 10 cycles. The quadrature search reads frequency from 26 ns, and the tuning bench from 10 ns to 14 ns, where it is within 1.6 MHz of its settled value.
 
-The measurement code (helquad/measure.py) and the ngspice session driver of the command benches (helquad/spicebench.py) have their tests in tests/. The block benches in benches/blocks/ run one block at a time through `signoff sim benches/blocks/NAME.toml BENCH --corner CORNER`.
+The phase-noise figure is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the bench reads each device's noise from .noise at the balanced operating point and puts it into Leeson's formula with the tank's loaded Q and signal power. The bench prints a line saying so. The model bench's figures are model figures, printed beside the whole IP's.
+
+The measurement code (helquad/measure.py), the error model (helquad/model.py), the phase-noise equations (helquad/phase_noise.py) and the ngspice session driver of the command benches (helquad/spicebench.py) have their tests in tests/. The block benches in benches/blocks/ run one block at a time through `signoff sim benches/blocks/NAME.toml BENCH --corner CORNER`.

@@ -39,11 +39,11 @@ The model (helquad/model.py) solves the loaded filter at f0 to 5 f0 from the net
 | Corner | Code 0 model / whole IP (deg) | Code 8 model / whole IP (deg) | Code 15 model / whole IP (deg) | Largest difference (deg) |
 |---|---|---|---|---|
 | tt | +0.052 / +0.019 | -0.253 / -0.298 | -0.387 / -0.436 | 0.049 |
-| ss_cold | SS0 | SS8 | SS15 | SSW |
+| ss_cold | +1.700 / +2.131 | +1.086 / +1.018 | +0.519 / +0.404 | 0.431 |
 | ss_hot | +1.798 / +1.788 | +1.166 / +1.119 | +0.667 / +0.604 | 0.063 |
 | ff_cold | -0.522 / -0.579 | -0.283 / -0.322 | +0.040 / +0.023 | 0.057 |
 
-The imbalance at the limiter inputs agrees within 0.01 dB and the quadrature of their fundamentals within 0.015 degree at every corner and code. Four steps were needed to get there, each kept as a finding of the design review (M1 to M4).
+The imbalance at the limiter inputs agrees within 0.01 dB and the quadrature of their fundamentals within 0.015 degree at every corner and code. The largest difference is at ss_cold and code 0 (2.83 GHz), where the limiter's delay is close to one period, its AM-to-PM reaches 3.9 degrees a dB and the imbalance is 0.79 dB, so the AM-to-PM term alone is 1.6 degrees. Four steps were needed to get there, each kept as a finding of the design review (M1 to M4).
 
 **Harmonics at the decision.** The first model applied the limiter's small-signal transfer to each harmonic and read -1.57 degrees at tt and code 8, against the whole IP's -0.30. The predicted waveforms at the limiter inputs matched the whole IP's within a few percent and a few degrees in every harmonic, so the fault was in the decision. A limiter driven near 55 mV is not the linear front end that the small-signal transfer describes. The model now measures the weight of the 2nd, 3rd and 5th harmonics at each edge from the shift that a small harmonic at two phases gives at the operating amplitude.
 
