@@ -100,7 +100,8 @@ def _is_error(line):
     lower = line.lower()
     text = lower.split("->", 1)[-1].strip()
     return (text.startswith("error") or "timestep too small" in lower or "singular matrix" in lower
-            or "could not find a valid modelname" in lower or "no such vector" in lower)
+            or "could not find a valid modelname" in lower or "no such vector" in lower
+            or ("checkvalid" in lower and "not available" in lower))
 
 
 def fail(message):

@@ -621,8 +621,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=MAX_JOBS)
     parser.add_argument("--only", nargs="+", choices=PLOTS, default=list(PLOTS))
     args = parser.parse_args(argv)
-    if not 1 <= args.jobs <= MAX_JOBS:
-        parser.error(f"--jobs must be 1 to {MAX_JOBS}")
+    if not 1 <= args.jobs <= (os.cpu_count() or 1):
+        parser.error(f"--jobs must be 1 to {os.cpu_count() or 1}")
     os.chdir(ROOT)
     out = Path(args.out)
 

@@ -28,6 +28,7 @@ def test_setting_refuses_codes_out_of_range():
     "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
     "Warning: singular matrix:  check node x",
     "Error: no such vector xdut.iref",
+    "Warning from checkvalid: vector v(tank) is not available",
 ])
 def test_error_lines_fail(line):
     assert spicebench._is_error(line)

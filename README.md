@@ -18,7 +18,7 @@ helquad is the 2.4 GHz quadrature LO source of a low-power SKY130 radio. A compl
 
 ## Results
 
-The table is the specification table of `signoff run signoff/helquad.toml` as .ci/run ran it in a fresh clone on 8 cores on 2026-12-24, at four corners: tt at 1.8 V and 27 C, ss_cold at 1.62 V and -40 C, ss_hot at 1.62 V and 125 C with high passives, ff_cold at 1.98 V and -40 C with low passives. In every whole-chain bench helquad_core (the filter and the four limiters) is simulated from its extracted layout (capacitance only), and the other blocks from their schematics with estimated wire loads. signoff marks such a mixed netlist "on the schematic". The limiter_loop row opens the loop inside the limiter, so its deck includes the limiter's schematic, and that row is a schematic figure. The verdict of that run is SIGNOFF OPEN: only the model row is open, and it stands in signoff/pending with the parts not yet built. The last four rows are the project's own: three hold the signed figures to both limits and one holds start-up at fast transistors, 125 C and 1.62 V.
+The table is the specification table of `signoff run signoff/helquad.toml` as .ci/run ran it in a fresh clone of commit d90f403 on 8 cores on 2026-12-24, at four corners: tt at 1.8 V and 27 C, ss_cold at 1.62 V and -40 C, ss_hot at 1.62 V and 125 C with high passives, ff_cold at 1.98 V and -40 C with low passives. In every whole-chain bench helquad_core (the filter and the four limiters) is simulated from its extracted layout (capacitance only), and the other blocks from their schematics with estimated wire loads. signoff marks such a mixed netlist "on the schematic". The limiter_loop row opens the loop inside the limiter, so its deck includes the limiter's schematic, and that row is a schematic figure. The model row compares the error model with the whole IP at codes 0, 8 and 15, and the phase-noise row is a Leeson estimate from .noise, a stretch row that gates nothing. The verdict of that run is SIGNOFF PASS, and both planted circuit faults were caught. The last four rows are the project's own: three hold the signed figures to both limits and one holds start-up at fast transistors, 125 C and 1.62 V. doc/datasheet.md gives every row at every corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -35,8 +35,8 @@ The table is the specification table of `signoff run signoff/helquad.toml` as .c
 | Supply ramp to full-swing quadrature outputs, self-biased limiters included | at most 1000 | 137.88 | ns | ss_hot | 123.8 | 137.88 | met on the schematic |
 | Phase margin of the limiter's self-bias feedback loop | at least 45 | 74.441 | deg | ss_cold | 74.441 | 96.825 | met |
 | Supply current while running, 1.8 V and 27 C | at most 12 | 10.231 | mA | tt | 10.231 | 10.231 | met on the schematic |
-| Model phase error against the extracted transistors | at most 0.5 |  | deg |  |  |  | not measured |
-| Phase noise at 1 MHz offset, Leeson estimate from .noise | at most -112 |  | dBc/Hz |  |  |  | not measured (stretch) |
+| Model phase error against the extracted transistors | at most 0.5 | 0.4309 | deg | ss_cold | 0.0493 | 0.4309 | met on the schematic |
+| Phase noise at 1 MHz offset, Leeson estimate from .noise | at most -112 | -119.94 | dBc/Hz | tt | -119.94 | -119.94 | met on the schematic (stretch) |
 | Signed quadrature phase error, mid code and mid tune | at least -3, at most 3 | 1.1193 | deg | ss_hot | -0.3221 | 1.1193 | met on the schematic |
 | Signed phase error of largest magnitude at 2.400, 2.442 and 2.4835 GHz | at least -3, at most 3 | 1.3984 | deg | ss_hot | -0.3984 | 1.3984 | met on the schematic |
 | Signed imbalance of largest magnitude at the limiter inputs | at least -1, at most 1 | 0.6029 | dB | ss_hot | -0.2539 | 0.6029 | met on the schematic |

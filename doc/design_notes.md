@@ -106,4 +106,4 @@ The tank is at full amplitude within 0.5 ns of the kick, so the frequency settle
 
 **Function bench read before the bias settled.** The first function bench ran 24 ns and read the phase over its last 12 cycles. At ss_cold and ss_hot it printed 3.14 and 3.05 degrees, while the quadrature bench, which reads after 28 ns of a 40 ns run, gave at most 1.97 degrees in band. The limiters' self-bias (50 kohm on about 170 fF) and the tail bias were still moving. With 40 ns the function bench read 1.71 degrees at ss_cold and 1.26 degrees at ss_hot. The whole-chain decks now run 34 ns with the kick start (see the bias settling note above).
 
-**Bench faults.** The supply bench's first measure named v(ip,in), which is no vector in a transient plot, and the bench now measures a difference vector. The limiter_loop bench must open the limiter's loop, so it includes the limiter's schematic itself, because signoff inlines only cells that a deck instantiates.
+**Bench faults.** The supply bench's first measure named v(ip,in), which is no vector in a transient plot, and the bench now measures a difference vector. The phase_noise bench first saved its transient's vectors with a deck-level .save, after which ngspice's .noise run reported no data saved, so the bench now issues save only before its transient. A print of a vector that is not there only warns (checkvalid) and left the command benches' ngspice driver reading on, so that warning now fails a bench like an error. The limiter_loop bench must open the limiter's loop, so it includes the limiter's schematic itself, because signoff inlines only cells that a deck instantiates.
