@@ -81,8 +81,8 @@ no covering run yet.
      - Blocks
      - 120 CPU-minute budget, command benches loop in one ngspice session, benches start the tank
        near full amplitude.
-     - doc/cpu_budget.md and the CI run's time. With the model bench CI needs about 140
-       CPU-minutes, above this budget, and stays inside the 120 minutes allowed on 2 cores.
+     - doc/cpu_budget.md and the CI run's time. With the model bench CI took 153 CPU-minutes,
+       above this budget, and stays inside the 120 minutes allowed on 2 cores.
    * - R11
      - Breaking the limiter loop at its feedback resistor removes the input's only DC path, so the
        inverter sits at a rail and the loop has no crossover.
