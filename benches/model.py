@@ -320,7 +320,10 @@ def oscillator_deck(env, title, tail):
 
 
 def source_tables(env):
-    """Admittance of each buffer output and of ppf_ref to ground, small signal with the tank at rest."""
+    """Admittance of buf_p and of ppf_ref to ground, small signal with the tank at rest.
+
+    The buffer is symmetric, so buf_p's admittance stands for buf_n's too.
+    """
     tail = "\n".join(["iprobe_p 0 buf_p dc 0 ac 1", "iprobe_ref 0 ppf_ref dc 0 ac 0"])
     session = spicebench.Session(env, "source_ac", oscillator_deck(env, "helquad buffer output", tail))
     try:

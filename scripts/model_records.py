@@ -234,13 +234,7 @@ def read_samples(folder, bench, samples, corner, names):
     found, seeds = [], []
     for number in range(1, samples + 1):
         run = folder / "spec" / bench / f"{corner['name']}_sample_{number}"
-        try:
-            figures = read_run(run, False)
-        except CrossingError as error:
-            raise RecordError(str(error)) from None
-        missing = [name for name in names if name not in figures]
-        if missing:
-            raise RecordError(f"{run}: no {', '.join(missing)}")
+        figures = read_run_figures(run, names)
         deck = run / "run.sp"
         seed = SEED.search(deck.read_text(errors="replace")) if deck.is_file() else None
         if not seed:
@@ -249,7 +243,7 @@ def read_samples(folder, bench, samples, corner, names):
         if not title or title.group(1).lower() != corner_words(corner):
             raise RecordError(f"{run}: not run at {corner_words(corner)}")
         seeds.append(int(seed.group(1)))
-        found.append({name: figures[name].low for name in names})
+        found.append(figures)
     folders = len(list((folder / "spec" / bench).glob(f"{corner['name']}_sample_*")))
     if folders != samples:
         raise RecordError(f"{folder}: {folders} sample folders, {samples} expected")
@@ -258,8 +252,8 @@ def read_samples(folder, bench, samples, corner, names):
     return found
 
 
-def read_single(folder, bench, corner, names):
-    run = folder / "spec" / bench / corner
+def read_run_figures(run, names):
+    """The named figures of one run folder, each of them required."""
     try:
         figures = read_run(run, False)
     except CrossingError as error:
@@ -268,6 +262,10 @@ def read_single(folder, bench, corner, names):
     if missing:
         raise RecordError(f"{run}: no {', '.join(missing)}")
     return {name: figures[name].low for name in names}
+
+
+def read_single(folder, bench, corner, names):
+    return read_run_figures(folder / "spec" / bench / corner, names)
 
 
 def measured_sigmas(jobs, corner):
