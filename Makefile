@@ -29,15 +29,20 @@ signoff: layout
 clean:
 	rm -rf build
 
-.PHONY: crossings mismatch-ss-cold model-records
+.PHONY: crossings mismatch-slow mismatch-split model-records
 
 # Run the shortest bench of each block at the corner crossings, outside CI, into doc/crossings.md
 crossings: layout
 	$(PYTHON) scripts/crossings.py
 
-# Run 30 fixed-seed mismatch samples at ss_cold, outside CI, into doc/mismatch_ss_cold.md
-mismatch-ss-cold: layout
-	$(PYTHON) scripts/mismatch_ss_cold.py
+# Run 30 fixed-seed mismatch samples at ss_cold and at ss_hot, outside CI, into doc/mismatch_slow.md
+mismatch-slow: layout
+	$(PYTHON) scripts/mismatch_slow.py
+
+# Rerun mismatch samples with one block, and at ss_hot one limiter stage, at a time, outside CI,
+# into doc/mismatch_split.md
+mismatch-split: layout
+	$(PYTHON) scripts/mismatch_split.py
 
 # Sweep the model over band and RC spread at every corner and draw 10,000 mismatch samples
 # at tt, outside CI, into doc/model_records.md

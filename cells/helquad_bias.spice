@@ -27,11 +27,10 @@ xmpo buf_vg pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.
 xmpc casc_gate pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=13.05 pd=82.32 ps=92.61 $ 4x xmpd, 200 uA for a low-impedance gate
 
 * VCO cascode gate
-* A replica of the reference at four times its current drives the tail's cascode gate, and 2.5 pF
-* holds it. On the iref pin the tail's 2nd harmonic pumped the gate by 46 mV over 8 ns.
-xrcas casc_gate casc_low vss sky130_fd_pr__res_high_po w=4 l=10 $ 900 Ohm, same drop as xrset
-xmcc casc_low casc_gate casc_mid vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=13.05 pd=82.32 ps=92.61 $ 4 units
-xmcb casc_mid casc_low vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=13.05 pd=82.32 ps=92.61 $ 4 units
+* A diode at twelve times the tail's current density sets the gate, so the bottom device's Vds
+* follows its Vdsat over process and temperature. A resistor's drop did not, and left 36 mV over
+* Vdsat at ss, 125 C and 1.62 V with low passives. 2.5 pF holds the gate against the tail's 2nd harmonic.
+xmcd casc_gate casc_gate vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.25 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ bottom Vds at Vdsat + 75 mV or more
 xccas1 casc_gate vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 2.5 pF in all
 xccas2 casc_gate vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 

@@ -3,10 +3,10 @@
 .subckt helquad_buffer vdd vss tank_p tank_n tail vg out_p out_n
 
 * input divider
-xccp tank_p gate_p sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 $ 120 fF
-xccn tank_n gate_n sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 $ 120 fF
-xcdp gate_p vss sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 $ gate at 0.3 V peak differential
-xcdn gate_n vss sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 $ gate at 0.3 V peak differential
+xccp tank_p gate_p sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4 $ 147 fF, 12 % more gate swing for the limiters at slow corners
+xccn tank_n gate_n sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4 $ 147 fF
+xcdp gate_p vss sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 $ gate at 0.34 V peak differential
+xcdn gate_n vss sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
 
 * gate bias
 xrbp vg gate_p vss sky130_fd_pr__res_high_po w=0.35 l=19 $ 20k, no tank loading
@@ -23,8 +23,8 @@ xrsp src_p tail vss sky130_fd_pr__res_high_po w=11.4 l=0.2 $ 43 Ohm
 xrsn src_n tail vss sky130_fd_pr__res_high_po w=11.4 l=0.2 $ 43 Ohm
 
 * loads
-xrlp vdd out_p vss sky130_fd_pr__res_high_po w=2.85 l=1.37 $ 300 Ohm
-xrln vdd out_n vss sky130_fd_pr__res_high_po w=2.85 l=1.37 $ 300 Ohm
+xrlp vdd out_p vss sky130_fd_pr__res_high_po w=2.85 l=1.91 $ 360 Ohm, filter drive at ss_hot without more current
+xrln vdd out_n vss sky130_fd_pr__res_high_po w=2.85 l=1.91 $ 360 Ohm
 
 * estimated wire load
 cwop out_p vss 5f

@@ -43,8 +43,8 @@ no covering run yet.
        resistors with their heads gave too much sigma R.
      - Risk
      - True sigma held to 1.0 degree and mean to 1.0 degree. Filter resistors at w = 2.85 um.
-     - mismatch row; the 30-sample run at ss_cold (`make mismatch-ss-cold`, outside CI), whose
-       result stands in signoff/pending.
+     - mismatch row; the 30-sample runs at ss_cold and ss_hot (`make mismatch-slow`, outside CI),
+       whose ss_cold result stands in signoff/pending.
    * - R5
      - A model with one R and one C a stage misses 0.1 to 0.34 degree from unmatched coupling in the
        drawn filter.
@@ -135,8 +135,10 @@ the specification, the plan and the first cut's results by a reader who had no p
      - Risk
      - Inverter 3 grown to one unit, the size of the first cut's first DC-coupled receiver. The
        reconciliation of chain delay with the whole IP is in the record of attempts on the mismatch row.
-     - limiter_mismatch block bench (outside CI); mismatch row; the 30-sample run at ss_cold
-       (`make mismatch-ss-cold`, outside CI).
+       The split by limiter stage later showed inverters 2 and 3 giving most of the sigma at ss_hot,
+       so inverter 3 is now AC-coupled and self-biased as well (finding S1).
+     - limiter_mismatch block bench (outside CI, now on inverter 4); mismatch row; the 30-sample
+       runs at the slow corners (`make mismatch-slow`, outside CI).
    * - R15
      - A 45 fF coupling capacitor is only 2 to 2.5 times inverter 2's gate.
      - Minor
@@ -157,7 +159,9 @@ the specification, the plan and the first cut's results by a reader who had no p
      - Cascode gate on its own diode branch with 2.5 pF of MIM.
      - The design notes' settling record; run lengths of the whole-chain benches; doc/cpu_budget.md.
        The frequency settles within 1.6 MHz by 10 ns, not within 5 ns of full amplitude, so this
-       finding stays *partly open*.
+       finding stays *partly open*. The phase error's 7 ns time constant at ss_cold is not the
+       limiters' self-bias RC: with every feedback resistor halved, two 60 ns schematic runs at
+       ss_cold fitted 6.3 to 7.7 ns and 7.1 to 8.3 ns. Its cause is still not found.
    * - R18
      - The startup bench held the tank nodes 1 mV apart during the operating point, which leaves
        0.33 mA in the coil.
@@ -204,8 +208,8 @@ Drawing the core changed the plan's matching, so the change is kept here with it
      - Risk
      - MIMs reached at the plate's edge and placed beside their inverters, bias resistors with
        their heads at the nodes they serve. The gates now carry about 6 fF.
-     - The 30-sample run at ss_cold (`make mismatch-ss-cold`, outside CI). The gap to the schematic
-       is still *open*.
+     - The 30-sample runs at the slow corners (`make mismatch-slow`, outside CI). The gap to the
+       schematic is still *open*.
 
 Model
 -----
@@ -261,3 +265,79 @@ tune (`signoff sim signoff/helquad.toml model`).
        the budget and of the opposite sign to the filter's own error.
      - model_agreement row; tests/test_model.py (the netlist reader).
 
+
+Mismatch at the slow corners
+----------------------------
+
+The 30 fixed-seed samples gave a mismatch sigma three to five times larger at ss_cold and ss_hot
+than at tt. A split by block and by limiter stage (doc/mismatch_split.md) found the cause. The
+limiter was revised (inverter 3 AC-coupled and self-biased) together with more drive from the
+buffer, and a reader who had no part in the revision checked it by reading, hand calculation and
+two runs against the specification, the plan and the records. The limiter revision was then
+withdrawn (S5), and only the buffer change stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At ss_hot inverters 2 and 3 alone give 1.94 and 1.76 degrees of phase sigma, against 2.40
+       for every device. Their trip points meet at the DC-coupled node o2, whose edge is slow at
+       the slow corners. Mean + 3 sigma reads 7.27 degrees at ss_hot and 6.17 at ss_cold.
+     - Risk
+     - Buffer input MIM 7.6 to 8.4 um and loads 300 to 360 ohm, for more filter drive at no
+       current. Inverter 3 AC-coupled as well was tried and withdrawn (S5).
+     - `make mismatch-split` and `make mismatch-slow` (outside CI). Still *open* in
+       signoff/pending.
+   * - S2
+     - With inverter 3 AC-coupled, inverter 2 drives the third MIM in series with gate 3 instead of
+       gate 3 alone, so its gain and its Miller capacitance rise. The second coupling ratio fell
+       from 4.16 to 3.84 at ff_cold (limiter_drive, schematic).
+     - Risk
+     - Second MIM from 8.2 to 8.6 um (4.23 at ff_cold). Moot with the revision withdrawn.
+     - limiter_drive block bench.
+   * - S3
+     - The power-down mode planned next parks each self-biased gate with a minimum nfet to vss. With
+       an AC-coupled gate 3 at 0 V, o3 goes to vdd and every output sits at vdd, against the 0.1 V
+       that the pd_outputs row allows.
+     - Would block the mode's pd_outputs row
+     - Park gate 3 with a minimum pfet to vdd. Moot with the revision withdrawn, and to be kept in
+       mind if a third AC-coupled stage returns.
+     - None needed now.
+   * - S4
+     - With gate 3 AC-coupled and parked by its own switch, o2's level no longer reaches the
+       outputs, so the mode's planned fault (inverter 2's park switch on the wrong rail) changes
+       neither pd_outputs nor pd_current.
+     - Would block the mode's planted fault
+     - Plant the fault on the last AC-coupled stage's park device. Moot with the revision
+       withdrawn.
+     - None needed now.
+   * - S5
+     - The drawn limiter with inverter 3 AC-coupled has a larger nominal phase error at the slow
+       corners. At ss_cold the whole IP reads 1.66 degrees against 1.02 (function bench) and the
+       core alone 1.37 against 1.09, while the imbalance and the schematic limiter did not move.
+       The drawn chain's delay at ss_cold grew from 365 to 378 ps against a period of 409 ps. The
+       mismatch mean at ss_cold rose from 0.65 to about 2 degrees, and mean + 3 sigma read 6.68 and
+       7.42 degrees in two 30-sample records.
+     - Blocks the ss_cold goal
+     - The revision was withdrawn. Its records were compared with unpaired ones, and a later record
+       of the committed limiter (7.27 and 8.27 degrees) suggests that it was better at ss_hot, so it
+       is to be judged again with paired samples. The drawn chain's delay at ss_cold is to come back
+       toward the schematic's 296 ps.
+     - `make mismatch-slow`; signoff/pending (mismatch-slow).
+
+The reader also checked and found holding, for the revision: the supply current at tt (10.29 mA
+against 10.23 mA before), the three loops' phase margins (78.9, 84.3 and 96.7 degrees at ss_cold,
+schematic), the self-bias start-up, power-up (139.5 ns at ss_cold), the first and third coupling
+ratios at ff_cold (4.58 and 5.34), the four outputs' capacitance, the coupling between
+neighbouring limiters (31 aF onto gate 3, about 0.01 degree) and model agreement (0.159 degree at
+ss_cold). For the buffer change, which stands, the 3rd harmonic at the buffer output stays below
+the tank's (3.02 against 3.28 % at ss_cold and 4.52 against 4.88 % at ff_cold, function bench with
+the committed limiter), so the buffer adds almost none, and the imbalance did not move with the
+load resistor. The replaced bias branch (a diode-connected
+device for the cascode gate) was checked as well.

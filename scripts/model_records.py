@@ -23,7 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from crossings import CrossingError, load_corners, parse_view, read_run, read_toml, shell, table  # noqa: E402
-from mismatch_ss_cold import CIRCUIT, SEED, corner_words, summarize  # noqa: E402
+from mismatch_slow import CIRCUIT, SEED, corner_words, summarize  # noqa: E402
 
 from helquad import model  # noqa: E402
 

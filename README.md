@@ -44,7 +44,7 @@ The table is the specification table of `signoff run signoff/helquad.toml` as .c
 
 signoff/helquad_core.toml judges the drawn core alone. In the same run it ended SIGNOFF PASS: zero DRC errors (KLayout deck and Magic), an LVS match, extraction, the planted layout fault caught by LVS, and the core-alone phase error at most 1.32 degrees (ss_hot) against the specification's 3, driven through 300 ohm a side with 30 fF on each output.
 
-Outside CI, doc/crossings.md records the shortest bench of each block at the crossings of process, supply, temperature and passives that the four corners leave out, and doc/mismatch_ss_cold.md records 30 mismatch samples at ss_cold. At ss_cold the extracted core gives a mean + 3 sigma of 6.17 degrees, against 4.42 degrees on the schematic. That row is judged at tt only, and the gap stands in signoff/pending.
+Outside CI, doc/crossings.md records the shortest bench of each block at the crossings of process, supply, temperature and passives that the four corners leave out, and doc/mismatch_slow.md records 30 mismatch samples at ss_cold and at ss_hot. The specification's mismatch row is judged at tt, and the project holds the same limits at the slow corners as its own goal. On the extracted core the goal is missed at both, with mean -/+ 3 sigma from -6.28 to 7.27 degrees at ss_cold and from -6.62 to 8.27 degrees at ss_hot, which stands in signoff/pending. doc/mismatch_split.md splits the spread by block and by limiter stage, and doc/attempts/mismatch_slow.md records the attempts.
 
 ## Ports
 
@@ -64,11 +64,11 @@ Each block is one hand-written SPICE subcircuit in cells/. The top level helquad
 
 | Block | Contents |
 |---|---|
-| helquad_bias | Self-biased cascode reference for iref, 1:40 wide-swing cascode tail for the VCO (2.0 mA) whose cascode gate has its own 200 uA diode branch and 2.5 pF of MIM, 1:60 tail for the buffer (3.0 mA), buffer gate bias, and the quiet node ppf_ref with 3.8 pF of MIM |
+| helquad_bias | Self-biased cascode reference for iref, 1:40 wide-swing cascode tail for the VCO (2.0 mA) whose cascode gate has its own 200 uA diode-connected device and 2.5 pF of MIM, 1:60 tail for the buffer (3.0 mA), buffer gate bias, and the quiet node ppf_ref with 3.8 pF of MIM |
 | helquad_coil | 2.0 nH with 3.07 ohm in series (Q = 10 at 2.442 GHz), the only lumped model |
 | helquad_vco | Cross-coupled nfet_01v8_lvt pair in an isolated p-well and pfet_01v8_lvt pair, pfet_01v8 inversion-mode varactor pair AC-coupled to the tank |
 | helquad_capbank | Four binary-weighted bits of unit cap_mim_m3_1 with nfet_01v8 switches, one static inverter a bit biasing the switch nodes |
-| helquad_buffer | Degenerated NMOS pair with 300 ohm res_high_po loads, inputs AC-coupled through a capacitive divider |
+| helquad_buffer | Degenerated NMOS pair with 360 ohm res_high_po loads, inputs AC-coupled through a capacitive divider |
 | helquad_ppf | Two RC stages of res_high_po (one 1.5 kohm segment a leg, w = 2.85 um) and unit cap_mim_m3_1, poles at 1.85 and 3.23 GHz |
 | helquad_limiter | Five lvt inverters. Inverters 1 and 2 each AC-coupled through their own MIM (153 and 140 fF) and self-biased through 50 kohm of res_high_po |
 | helquad_core | helquad_ppf and four identical helquad_limiter instances, drawn by scripts/layout_core.py and simulated from its extracted layout |
@@ -81,7 +81,7 @@ The datasheet (doc/datasheet.md) is the user guide, with the results at every co
 
 ![helquad_core as drawn](doc/img/helquad_core.png)
 
-helquad_core is drawn by scripts/layout_core.py with klayout.db on the kit's layers (10201 um2). The script takes the nets of each filter leg and the unit count of each stage from the filter's schematic, so the drawing follows the schematic and LVS checks how it is placed and wired. The filter is four slices side by side in the order 0, 90, 270, 180 with a dummy slice at each end, so each pair of opposite phases is symmetric about the centre. A slice holds its stage 1 capacitor as one column of seven unit MIMs, its two resistor legs (one res_high_po segment each) and its stage 2 capacitor as a column of four units, and the arrays sit in a ring of dummies tied to vss. Each ring closure is drawn like the other three paths. The four limiters are identical instances in one orientation below the filter, and the four filter-to-limiter routes have the same length with vss shields on both sides. Every port is labelled on metal in the top cell. Extracted with capacitance only, each middle node and output carries about 19 fF of wiring, and the four outputs agree within 0.07 fF. The picture is rendered from the GDS by scripts/render_core.py.
+helquad_core is drawn by scripts/layout_core.py with klayout.db on the kit's layers (13719 um2 by signoff's area figure). The script takes the nets of each filter leg and the unit count of each stage from the filter's schematic, so the drawing follows the schematic and LVS checks how it is placed and wired. The filter is four slices side by side in the order 0, 90, 270, 180 with a dummy slice at each end, so each pair of opposite phases is symmetric about the centre. A slice holds its stage 1 capacitor as one column of seven unit MIMs, its two resistor legs (one res_high_po segment each) and its stage 2 capacitor as a column of four units, and the arrays sit in a ring of dummies tied to vss. Each ring closure is drawn like the other three paths. The four limiters are identical instances in one orientation below the filter, and the four filter-to-limiter routes have the same length with vss shields on both sides. Every port is labelled on metal in the top cell. Extracted with capacitance only, each middle node and output carries about 19 fF of wiring, and the four outputs agree within 0.07 fF. The picture is rendered from the GDS by scripts/render_core.py.
 
 ## Getting started
 
@@ -103,7 +103,8 @@ Other targets are:
 | `make bench BENCH=tuning CORNER=ss_cold` | One bench at one corner |
 | `make signoff` | The whole sign-off run of signoff/helquad_core.toml and signoff/helquad.toml |
 | `make crossings` | The shortest bench of each block at the corner crossings, outside CI, into doc/crossings.md |
-| `make mismatch-ss-cold` | The 30-sample mismatch run at ss_cold, outside CI, into doc/mismatch_ss_cold.md |
+| `make mismatch-slow` | The 30-sample mismatch runs at ss_cold and ss_hot, outside CI, into doc/mismatch_slow.md |
+| `make mismatch-split` | Mismatch samples rerun with one block, and at ss_hot one limiter stage, at a time, outside CI, into doc/mismatch_split.md |
 | `make model-records` | The error model's sweeps over the band and the RC spread, and 10,000 mismatch draws, outside CI, into doc/model_records.md |
 | `make plots` | The datasheet's plots in doc/img/, from the run folders of a sign-off run (`PLOT_BUILDS`, default build/signoff/helquad) |
 
@@ -115,7 +116,7 @@ CI (.ci/run) draws the core, runs the tests and then `signoff run` on every conf
 |---|---|---|---|
 | function | deck | Whole IP at code 8 and vtune = vdd/2, phase error over the last 10 cycles of 34 ns | phase_error_deg |
 | tuning | command | Whole IP at codes 0 to 15 with vtune at 0 V and vdd, in one ngspice session | f_low_ghz, f_high_ghz, overlap_min_mhz |
-| quadrature | command | Trim search to 2.400, 2.442 and 2.4835 GHz within 2 MHz, then the whole IP at each | phase_error_max_deg, imbalance_max_db, swing_min_mv |
+| quadrature | command | Trim search to 2.400, 2.442 and 2.4835 GHz within 2 MHz on the oscillator and buffer driving the filter, then the whole IP at each, trimmed once more where it lands over 2 MHz off | phase_error_max_deg, imbalance_max_db, swing_min_mv |
 | mismatch | deck | As function, one mismatch sample a run | phase_error_deg (signed) |
 | startup | deck | Tank released from a balanced operating point by 2.1 fC of differential charge (1 mV) | settle_ns |
 | powerup | deck | vdd, iref, vtune and the trim pins ramped from 0 V in 100 ns | ready_ns |
@@ -126,7 +127,7 @@ CI (.ci/run) draws the core, runs the tests and then `signoff run` on every conf
 
 Phase error is 360 f (tQ - tI) - 90 degrees, where tI and tQ are rising zero crossings of v(ip) - v(in) and v(qp) - v(qn), and each I crossing is paired with the first Q crossing after it. The error is wrapped to +/-180 degrees, so Q leading I reads 180 degrees. The function and quadrature figures are magnitudes, and the signed values are held to both limits by the project's own rows. Amplitude imbalance is 20 log10 of the ratio of the DFT fundamentals of the differential I and Q at the limiter inputs, over whole cycles. Swing is half the peak-to-peak of each differential output.
 
-Every bench but startup and powerup starts the tank near full amplitude with 1.2 pC of differential charge after a balanced operating point, so every AC-coupled node starts where the operating point found it. The phase error settles with a time constant near 7 ns at ss_cold after that, so the function, mismatch, supply and final quadrature runs last 34 ns and read their last 10 cycles. The quadrature search reads frequency from 26 ns, and the tuning bench from 10 ns to 14 ns, where it is within 1.6 MHz of its settled value.
+Every bench but startup and powerup starts the tank near full amplitude with 1.2 pC of differential charge after a balanced operating point, so every AC-coupled node starts where the operating point found it. The phase error settles with a time constant near 7 ns at ss_cold after that (its cause is not found, see the design notes), so the function, mismatch, supply and final quadrature runs last 34 ns and read their last 10 cycles. The quadrature search reads frequency from 26 ns, and the tuning bench from 10 ns to 14 ns, where it is within 1.6 MHz of its settled value.
 
 The phase-noise figure is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the bench reads each device's noise from .noise at the balanced operating point and puts it into Leeson's formula with the tank's loaded Q and signal power. The bench prints a line saying so. The model bench's figures are model figures, printed beside the whole IP's.
 

@@ -115,10 +115,9 @@ The model makes sweeps that are too long for CI. `make model-records` sweeps pha
 
 ## Open items
 
-signoff/pending lists what is not met yet, and CI prints it. It holds two items.
+signoff/pending lists what is not met yet, and CI prints it.
 
-- At ss, 125 C and 1.62 V with low passives, the VCO tail's bottom device keeps 40 mV over Vdsat, against the 50 mV that the design budgets. The tail still carries its current there (doc/crossings.md).
-- At ss_cold the whole IP's mismatch on the extracted core gives mean + 3 sigma of 6.17 degrees, against 4.42 degrees on the schematic. The specification's mismatch row is judged at typical, where it is met (doc/mismatch_ss_cold.md).
+- At the slow corners the whole IP's mismatch on the extracted core gives mean + 3 sigma of 7.27 degrees (ss_cold) and 8.27 degrees (ss_hot), against the 5 degrees that the project holds there as its own goal. The specification's mismatch row is judged at typical, where it is met (doc/mismatch_slow.md, doc/attempts/mismatch_slow.md).
 
 ## Running the benches
 
@@ -128,7 +127,7 @@ You need `signoff`, ngspice, Magic, KLayout, the SKY130 PDK under $PDK_ROOT and 
 |---|---|
 | function | Whole IP at code 8 and vtune = vdd/2, phase error over the last 10 cycles of 34 ns |
 | tuning | Whole IP at codes 0 to 15 with vtune at 0 V and vdd |
-| quadrature | Trim search to 2.400, 2.442 and 2.4835 GHz, then phase error, imbalance and swing of the whole IP at each |
+| quadrature | Trim search to 2.400, 2.442 and 2.4835 GHz on the oscillator and buffer, then phase error, imbalance and swing of the whole IP at each |
 | mismatch | As function, one mismatch sample a run, 30 samples at tt |
 | startup | Time to 90 % of the final envelope from 1 mV of imbalance, at ss_cold |
 | powerup | Supply and inputs ramped from 0 V in 100 ns, time until both pairs swing 600 mV |

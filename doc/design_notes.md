@@ -32,6 +32,41 @@ The plan holds the phase error to 1.5 degrees at every corner, with at most 0.8 
 
 The total stays within 1.5 degrees at every corner, and the quadrature bench's worst in band is 1.40 degrees (ss_hot). The AM-to-PM term exceeds its 0.8 degree share at ss_hot, where the drawn filter's wiring raises the imbalance from 0.29 dB (schematic) to 0.54 dB, and the limiter converts 2.56 degrees a dB. The tank's 3rd harmonic pulls the other way there, so a change that lowers it would move the whole IP's error at ss_hot toward the core-alone 1.32 degrees, which still meets the specification's 3 degrees.
 
+## Mismatch at the slow corners
+
+The specification judges mismatch at tt, where the row is met, but the same 30 fixed-seed samples gave a sigma three to five times larger at the slow corners (1.84 degrees at ss_cold and 2.19 degrees at ss_hot, mean + 3 sigma 6.17 and 7.27 degrees). The project holds itself to a mean -/+ 3 sigma within 5 degrees at both slow corners as well, recorded by `make mismatch-slow` (doc/mismatch_slow.md).
+
+**Split by block.** `make mismatch-split` (scripts/mismatch_split.py, doc/mismatch_split.md) reruns each sample of the mismatch bench with the mismatch of one group of devices alone, the other devices' draws silenced through the kit models' mult parameter so that each group keeps exactly the draws it has in the whole run. It ran on commit 93b5113, the design before the fix, with 14 samples a corner. At every corner the limiter chains alone give the whole spread, and the filter, the buffer and the oscillator with its bias give under 0.25 degree each:
+
+| Mismatch on | tt sigma (deg) | ss_cold sigma (deg) | ss_hot sigma (deg) |
+|---|---|---|---|
+| Every device | 0.81 | 2.32 | 2.40 |
+| Limiter chains | 0.83 | 2.39 | 2.45 |
+| Filter | 0.07 | 0.08 | 0.06 |
+| Buffer | 0.02 | 0.22 | 0.06 |
+| VCO, capacitor bank and bias | 0.01 | 0.05 | 0.02 |
+
+Split by limiter stage at ss_hot, inverter 2 alone gives 1.94 degrees and inverter 3 alone 1.76 degrees, against 0.23 for inverter 1, 0.73 for inverters 4 and 5 and 0.04 for the MIMs and resistors. Inverters 2 and 3 meet at o2, the first DC-coupled interface, where the trip point of the self-biased inverter 2 sets the DC level and inverter 3 switches at its own trip point. Their difference (inverter 3 alone has 4.4 to 4.8 mV of trip-point sigma, and inverter 2 adds its own) is turned into time by the slope at o2. At the slow corners the self-biased stages run on about half their tt current (0.59 mA a limiter running at ss_cold against 1.10 mA at tt), the gain to inverter 2's gate falls by 1.5 to 1.9 dB, and the drawn filter gives only 44 mV a phase at ss_hot. The edge at o2 is then slow, so the same offset costs two to three times more phase than at tt.
+
+**Fixes.** Three attempts are recorded in doc/attempts/mismatch_slow.md. More drive from the buffer (input coupling MIM 7.6 to 8.4 um, loads 300 to 360 ohm, no added current) raised the filter output at ss_hot from 44 to 54 mV and cut the sigma there by about a quarter (14 samples paired by seed with the design before). That change is kept. The third attempt AC-coupled inverter 3 through its own 7 um MIM and 50 kohm, so that the offsets of inverters 2 and 3 would be absorbed and the first DC-coupled interface would move to o3. It was drawn (DRC and LVS clean) and recorded twice with 30 samples, and withdrawn:
+
+| Limiter | ss_cold mean / sigma / mean + 3 sigma (deg) | ss_hot mean / sigma / mean + 3 sigma (deg) |
+|---|---|---|
+| Before the attempts | 0.65 / 1.84 / 6.17 | 0.71 / 2.19 / 7.27 |
+| Inverter 3 AC-coupled, second MIM 8.2 um | 2.04 / 1.55 / 6.68 | 1.44 / 1.15 / 4.90 |
+| Inverter 3 AC-coupled, second MIM 8.6 um | 1.93 / 1.83 / 7.42 | 1.38 / 1.45 / 5.74 (21 of 30 samples) |
+
+The second MIM had to grow because inverter 2, driving the third MIM in series with gate 3, gained more Miller capacitance, and its coupling ratio fell to 3.84 at ff_cold (finding S2 of the design review). The two records of the AC-coupled limiter differ more than a 10 percent larger MIM would explain. The redrawn core's extracted devices may come in another order and so take other draws, and a 30-sample sigma is itself uncertain by about 13 percent. This was not checked further. Either way the mean at ss_cold rose from 0.65 to about 2 degrees. The nominal phase error there (function bench) went from 1.02 to 1.66 degrees and the drawn core alone from 1.09 to 1.37 degrees, while on the schematic the new limiter read 1.05 against 1.15 degrees. The core's edge bench at ss_cold (core_edges, one run each, 300 ohm drive) shows why the drawing matters so much there. Each drawn chain's delay is 365 to 367 ps with the committed limiter and 378 to 380 ps with inverter 3 AC-coupled, against 296 ps on the schematic and a period of 409 ps. The first gate swings 38 mV drawn against 48 mV on the schematic, and the imbalance at the limiter inputs is 0.27 against 0.05 dB. A chain whose delay nears one period turns imbalance into phase steeply, and the third stage added 13 ps to it. The same runs show the duty part of the drawn edges at +27 to +29 ps with the committed limiter and -2.4 to -3.2 ps with the AC-coupled inverter 3 (+0.6 ps on the schematic), so the drawn o2 interface also carries a large systematic offset. The design review also found that the extra stage would complicate the power-down mode (S3 and S4).
+
+**Result.** The design keeps the buffer change alone, with the bias of the tail margin note. The 30-sample record on the extracted core (doc/mismatch_slow.md) gives:
+
+| Corner | Mean (deg) | Sigma (deg) | Mean - 3 sigma | Mean + 3 sigma |
+|---|---|---|---|---|
+| ss_cold | 0.50 | 2.26 | -6.28 | 7.27 |
+| ss_hot | 0.83 | 2.48 | -6.62 | 8.27 |
+
+The goal is missed at both slow corners. These figures are higher than the 6.17 and 7.27 degrees before the attempts, although the buffer change cut the sigma at ss_hot by a quarter sample for sample. The bias change removed three devices and added one, so every later device takes another draw for the same seed, and the record is a new set of samples. Its spread against the earlier record shows how loose a 30-sample sigma is here: the first 14 samples of the record before the attempts gave 2.32 degrees at ss_cold against 1.84 for all 30. The withdrawal of attempt 3 compared unpaired records of this kind, and against this record the AC-coupled inverter 3 looks better at ss_hot (4.90 and 5.74 against 8.27 degrees) and no worse at ss_cold (6.68 and 7.42 against 7.27). It should be judged again with samples paired by device. The case stays open in signoff/pending. The next steps are that paired comparison and bringing the drawn chain's delay at ss_cold back toward the schematic's, which would lower both the mean and the sigma there.
+
 ## Error model against the transistors
 
 The model (helquad/model.py) solves the loaded filter at f0 to 5 f0 from the netlist that the run simulates, with the buffer as a Norton source, and takes each limiter's decision from its input waveform, its delay against amplitude and the weights of the harmonics at its decision. The model bench (benches/model.py) measures every parameter at the corner and then runs the whole IP at codes 0, 8 and 15 at mid tune. The figures below are from `signoff sim signoff/helquad.toml model` at each corner, run on 2026-12-24 with the core extracted; they are model figures beside transistor figures.
@@ -75,7 +110,7 @@ The model moves from -0.25 to +17.7 degrees at code 8, within 0.83 degree of the
 
 **Tank start in the benches.** The coil is a short at DC, so an .ic that holds the tank nodes apart drives a current through it, and an .ic held during the operating point starts the coil with that current (1 mV over 3.07 ohm is 0.33 mA, a 10 mV start rather than 1 mV). Every bench now solves a balanced operating point and puts the start in as charge, a differential current pulse between the tank nodes. The startup bench uses 2.1 fC, which is 1 mV on the tank's capacitance, and the whole-chain benches use 1.2 pC, which puts the tank near 0.6 V at once. Charge leaves every AC-coupled node where the operating point found it.
 
-**Bias settling after the tank starts.** In the first cut the cascode gate of the tail mirror was the iref pin. Once the tank swung, the tail's 2nd harmonic moved it from 0.943 to 0.897 V with a time constant near 8 ns, and the frequency drifted by about 40 MHz over 30 ns. The cascode gate now has its own diode branch (200 uA through a 900 ohm res_high_po and a replica of the tail's cascode device) with 2.5 pF of MIM to vss. A 40 ns whole-chain run at code 8 and mid tune (schematic, kick start, before the VCO's PMOS pair was narrowed) gave:
+**Bias settling after the tank starts.** In the first cut the cascode gate of the tail mirror was the iref pin. Once the tank swung, the tail's 2nd harmonic moved it from 0.943 to 0.897 V with a time constant near 8 ns, and the frequency drifted by about 40 MHz over 30 ns. The cascode gate now has its own diode branch (200 uA, at first through a 900 ohm res_high_po and a replica of the tail's cascode device, now through one diode-connected device, see the tail margin note) with 2.5 pF of MIM to vss. A 40 ns whole-chain run at code 8 and mid tune (schematic, kick start, before the VCO's PMOS pair was narrowed) gave:
 
 | Corner | Cascode gate move after the kick | Frequency within 1.6 MHz of its value at 34 ns from | Phase error within 0.05 degree of its value at 35 ns from |
 |---|---|---|---|
@@ -84,11 +119,11 @@ The model moves from -0.25 to +17.7 degrees at code 8, within 0.83 degree of the
 | ss_hot | not read | 3.5 ns | 17 ns |
 | ff_cold | not read | 6.5 ns | 9.5 ns |
 
-The tank is at full amplitude within 0.5 ns of the kick, so the frequency settles in 3.5 to 9.5 ns, not within the 5 ns that the plan aims at. A slow drift of about 0.1 MHz a ns remains at every corner, because the varactor gates are biased through 50 kohm and their nonlinear capacitance moves their DC level with a time constant near 70 ns. The phase error settles more slowly than the frequency at ss_cold, with a time constant near 7 ns. Resistors of 5 kohm in place of the buffer's 20 kohm gate bias made no difference there, and the node that sets this time constant was not found. The function, mismatch, supply and final quadrature runs therefore last 34 ns and are read over their last 10 cycles, and the quadrature search reads frequency from 26 ns. The tuning bench reads frequency from 10 ns to 14 ns, within 1.6 MHz of its settled value, which is small against the least overlap of adjacent codes.
+The tank is at full amplitude within 0.5 ns of the kick, so the frequency settles in 3.5 to 9.5 ns, not within the 5 ns that the plan aims at. A slow drift of about 0.1 MHz a ns remains at every corner, because the varactor gates are biased through 50 kohm and their nonlinear capacitance moves their DC level with a time constant near 70 ns. The phase error settles more slowly than the frequency at ss_cold, with a time constant near 7 ns. Resistors of 5 kohm in place of the buffer's 20 kohm gate bias made no difference there, and the node that sets this time constant was not found. The limiters' self-bias (50 kohm on the 153 fF coupling MIM, about 7.7 ns) was the next suspect, and one comparison refutes it. Two 60 ns function runs at ss_cold on the schematic, one with every feedback resistor halved (l = 12.25 um), gave time constants of 6.3 to 7.7 ns and 7.1 to 8.3 ns (fits from 12, 15 and 20 ns to 60 ns), so halving the resistor does not halve the time constant. The halved resistor did shrink the slow part of the error about five times (a step of -0.51 against -0.10 degree at 15 ns). The quadrature at the limiter inputs moves by only 0.03 degree after 15 ns, so the slow part forms inside the limiters, while upstream the buffer's output common mode (5 to 6 ns), ppf_ref (9 to 11 ns) and the buffer gate bias buf_vg (about 10 ns) settle on similar time scales. Holding buf_vg with a source shortened the recovery to 3 to 6 ns but deepened the step, so it is at most part of the cause. The function, mismatch, supply and final quadrature runs therefore last 34 ns and are read over their last 10 cycles, and the quadrature search reads frequency from 26 ns. The tuning bench reads frequency from 10 ns to 14 ns, within 1.6 MHz of its settled value, which is small against the least overlap of adjacent codes.
 
 **Tank amplitude at fast and hot.** The corner crossings (doc/crossings.md) showed the tank at 0.46 to 0.48 V at ff, 125 C and 1.62 V, where the startup measurement gives no figure under 0.5 V. The 640 um PMOS pair dropped so little there that the tank's common mode sat 0.22 V below vdd. The pair is now 480 um wide, which gives 0.51 to 0.54 V at those crossings and moves the band up by about 70 MHz. The case is kept as the row startup_fast_hot of signoff/helquad.toml.
 
-**Tail margin at slow, hot and low passives.** At ss, 125 C and 1.62 V with low passives, the VCO tail's bottom device keeps at most 40 mV over Vdsat, against the 50 mV that the plan budgets (bias_tails, crossing record). The cascode gate's drop comes from a resistor, so low passives lower it, while high passives at ff leave the cascode device only 19 mV. The tail still carries 1.98 mA there, and the case stays open in signoff/pending.
+**Tail margin at slow, hot and low passives.** At ss, 125 C and 1.62 V with low passives, the VCO tail's bottom device kept at most 36 to 40 mV over Vdsat, against the 50 mV that the plan budgets (bias_tails, crossing record). The cascode gate's drop came from a 900 ohm res_high_po in its diode branch, so it followed the resistor corner and not the device. The branch is now one diode-connected nfet_01v8 (6.5/0.25 um) carrying the same 200 uA at twelve times the tail's current density, so the gap between the two cascode gates follows Vdsat over process and temperature. On the bias schematic at the four corners and the eight crossings (scratch runs of the bias_tails bench and a balanced operating point of the whole IP), the bottom device now keeps 75 mV or more over Vdsat, and the cascode keeps at least 49.6 mV more than its own 50 mV at the worst crossing (ss, -40 C, low passives), which leaves room for a drain-side switch of 20 mV. The cost is a wider tail current, 1.90 to 2.14 mA (within 10 percent of 2.0 mA), because the reference's own drain voltage moves with the resistor corner and the tail no longer follows it.
 
 **Drawn filter.** The first drawing of the core followed the plan's matching literally, with three segments a resistor leg interleaved about a common centroid and the unit MIMs spread over an array with routing buses. Each filter net then carried 100 to 166 fF of wiring, the filter output fell from 52 to 11 mV, and the core's phase error reached 3.76 degrees at ss_hot. The capacitance at the joints between segments did most of the harm. Each leg is now one segment, and the filter is drawn as four compact slices (finding L1 of the design review), with about 19 fF of wiring on each middle node and output.
 
