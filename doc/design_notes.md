@@ -65,7 +65,7 @@ The second MIM had to grow because inverter 2, driving the third MIM in series w
 | ss_cold | 0.50 | 2.26 | -6.28 | 7.27 |
 | ss_hot | 0.83 | 2.48 | -6.62 | 8.27 |
 
-The goal is missed at both slow corners. These figures are higher than the 6.17 and 7.27 degrees before the attempts, although the buffer change cut the sigma at ss_hot by a quarter sample for sample. The bias change removed three devices and added one, so every later device takes another draw for the same seed, and the record is a new set of samples. Its spread against the earlier record shows how loose a 30-sample sigma is here: the first 14 samples of the record before the attempts gave 2.32 degrees at ss_cold against 1.84 for all 30. The withdrawal of attempt 3 compared unpaired records of this kind, and against this record the AC-coupled inverter 3 looks better at ss_hot (4.90 and 5.74 against 8.27 degrees) and no worse at ss_cold (6.68 and 7.42 against 7.27). It should be judged again with samples paired by device. The case stays open in signoff/pending. The next steps are that paired comparison and bringing the drawn chain's delay at ss_cold back toward the schematic's, which would lower both the mean and the sigma there.
+The goal is missed at both slow corners. These figures are higher than the 6.17 and 7.27 degrees before the attempts, although the buffer change cut the sigma at ss_hot by a quarter sample for sample. The bias change removed three devices and added one, so every later device takes another draw for the same seed, and the record is a new set of samples. The CI run of commit 4b69fca reads a sigma of 0.94 degree at tt (mean -0.39) against 0.68 before, from the same new draws, and the specification's row is still met there (-3.22 to 2.44 degrees). The spread between records shows how loose a 30-sample sigma is here: the first 14 samples of the record before the attempts gave 2.32 degrees at ss_cold against 1.84 for all 30. The withdrawal of attempt 3 compared unpaired records of this kind, and against this record the AC-coupled inverter 3 looks better at ss_hot (4.90 and 5.74 against 8.27 degrees) and no worse at ss_cold (6.68 and 7.42 against 7.27). It should be judged again with samples paired by device. The case stays open in signoff/pending. The next steps are that paired comparison and bringing the drawn chain's delay at ss_cold back toward the schematic's, which would lower both the mean and the sigma there.
 
 ## Error model against the transistors
 
@@ -123,7 +123,7 @@ The tank is at full amplitude within 0.5 ns of the kick, so the frequency settle
 
 **Tank amplitude at fast and hot.** The corner crossings (doc/crossings.md) showed the tank at 0.46 to 0.48 V at ff, 125 C and 1.62 V, where the startup measurement gives no figure under 0.5 V. The 640 um PMOS pair dropped so little there that the tank's common mode sat 0.22 V below vdd. The pair is now 480 um wide, which gives 0.51 to 0.54 V at those crossings and moves the band up by about 70 MHz. The case is kept as the row startup_fast_hot of signoff/helquad.toml.
 
-**Tail margin at slow, hot and low passives.** At ss, 125 C and 1.62 V with low passives, the VCO tail's bottom device kept at most 36 to 40 mV over Vdsat, against the 50 mV that the plan budgets (bias_tails, crossing record). The cascode gate's drop came from a 900 ohm res_high_po in its diode branch, so it followed the resistor corner and not the device. The branch is now one diode-connected nfet_01v8 (6.5/0.25 um) carrying the same 200 uA at twelve times the tail's current density, so the gap between the two cascode gates follows Vdsat over process and temperature. On the bias schematic at the four corners and the eight crossings (scratch runs of the bias_tails bench and a balanced operating point of the whole IP), the bottom device now keeps 75 mV or more over Vdsat, and the cascode keeps at least 49.6 mV more than its own 50 mV at the worst crossing (ss, -40 C, low passives), which leaves room for a drain-side switch of 20 mV. The cost is a wider tail current, 1.90 to 2.14 mA (within 10 percent of 2.0 mA), because the reference's own drain voltage moves with the resistor corner and the tail no longer follows it.
+**Tail margin at slow, hot and low passives.** At ss, 125 C and 1.62 V with low passives, the VCO tail's bottom device kept at most 36 to 40 mV over Vdsat, against the 50 mV that the plan budgets (bias_tails, crossing record). The cascode gate's drop came from a 900 ohm res_high_po in its diode branch, so it followed the resistor corner and not the device. The branch is now one diode-connected nfet_01v8 (6.5/0.25 um) carrying the same 200 uA at twelve times the tail's current density, so the gap between the two cascode gates follows Vdsat over process and temperature. On the bias schematic at the four corners and the eight crossings (scratch runs of the bias_tails bench and a balanced operating point of the whole IP), the bottom device now keeps 75 mV or more over Vdsat, and the cascode keeps at least 49.6 mV more than its own 50 mV at the worst crossing (ss, -40 C, low passives), which leaves room for a drain-side switch of 20 mV. The crossing record (`make crossings`, run on 2026-12-24 15:53 UTC, no failures) now gives bias_vco_tail_min_v at every crossing, and the bottom device keeps 69.7 mV or more over Vdsat with the tail at 0.3 V. The cost is a wider tail current, 1.90 to 2.14 mA (within 10 percent of 2.0 mA), because the reference's own drain voltage moves with the resistor corner and the tail no longer follows it.
 
 **Drawn filter.** The first drawing of the core followed the plan's matching literally, with three segments a resistor leg interleaved about a common centroid and the unit MIMs spread over an array with routing buses. Each filter net then carried 100 to 166 fF of wiring, the filter output fell from 52 to 11 mV, and the core's phase error reached 3.76 degrees at ss_hot. The capacitance at the joints between segments did most of the harm. Each leg is now one segment, and the filter is drawn as four compact slices (finding L1 of the design review), with about 19 fF of wiring on each middle node and output.
 
