@@ -29,7 +29,7 @@ signoff: layout
 clean:
 	rm -rf build
 
-.PHONY: crossings mismatch-slow mismatch-split model-records
+.PHONY: crossings mismatch-slow mismatch-split model-records core-wiring
 
 # Run the shortest bench of each block at the corner crossings, outside CI, into doc/crossings.md
 crossings: layout
@@ -49,11 +49,15 @@ mismatch-split: layout
 model-records: layout
 	$(PYTHON) scripts/model_records.py
 
+# Extract the drawn core and tabulate its wiring against the budgets into doc/core_wiring.md
+core-wiring: layout
+	$(PYTHON) scripts/core_wiring.py
+
 .PHONY: layout
 
 # Draw helquad_core into build/gds/helquad_core.gds
 layout: deps
-	$(PYTHON) scripts/layout_core.py
+	$(PYTHON) layout/core.py
 
 .PHONY: plots plot-deps
 

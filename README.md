@@ -71,7 +71,7 @@ Each block is one hand-written SPICE subcircuit in cells/. The top level helquad
 | helquad_buffer | Degenerated NMOS pair with 360 ohm res_high_po loads, inputs AC-coupled through a capacitive divider |
 | helquad_ppf | Two RC stages of res_high_po (one 1.5 kohm segment a leg, w = 2.85 um) and unit cap_mim_m3_1, poles at 1.85 and 3.23 GHz |
 | helquad_limiter | Five lvt inverters. Inverters 1 and 2 each AC-coupled through their own MIM (153 and 140 fF) and self-biased through 50 kohm of res_high_po |
-| helquad_core | helquad_ppf and four identical helquad_limiter instances, drawn by scripts/layout_core.py and simulated from its extracted layout |
+| helquad_core | helquad_ppf and four identical helquad_limiter instances, drawn by layout/core.py and simulated from its extracted layout |
 
 The IP has no logic. The trim word is static, and the capacitor bank's four inverters are simulated as transistors with the rest, so there is no logic bench and no digital flow.
 
@@ -81,7 +81,7 @@ The datasheet (doc/datasheet.md) is the user guide, with the results at every co
 
 ![helquad_core as drawn](doc/img/helquad_core.png)
 
-helquad_core is drawn by scripts/layout_core.py with klayout.db on the kit's layers (13719 um2 by signoff's area figure). The script takes the nets of each filter leg and the unit count of each stage from the filter's schematic, so the drawing follows the schematic and LVS checks how it is placed and wired. The filter is four slices side by side in the order 0, 90, 270, 180 with a dummy slice at each end, so each pair of opposite phases is symmetric about the centre. A slice holds its stage 1 capacitor as one column of seven unit MIMs, its two resistor legs (one res_high_po segment each) and its stage 2 capacitor as a column of four units, and the arrays sit in a ring of dummies tied to vss. Each ring closure is drawn like the other three paths. The four limiters are identical instances in one orientation below the filter, and the four filter-to-limiter routes have the same length with vss shields on both sides. Every port is labelled on metal in the top cell. Extracted with capacitance only, each middle node and output carries about 19 fF of wiring, and the four outputs agree within 0.07 fF. The picture is rendered from the GDS by scripts/render_core.py.
+helquad_core is drawn by layout/core.py with klayout.db on the kit's layers, from the device kinds in layout/devices.py (13719 um2 by signoff's area figure). The script takes the nets of each filter leg and the unit count of each stage from the filter's schematic, so the drawing follows the schematic and LVS checks how it is placed and wired. The filter is four slices side by side in the order 0, 90, 270, 180 with a dummy slice at each end, so each pair of opposite phases is symmetric about the centre. A slice holds its stage 1 capacitor as one column of seven unit MIMs, its two resistor legs (one res_high_po segment each) and its stage 2 capacitor as a column of four units, and the arrays sit in a ring of dummies tied to vss. Each ring closure is drawn like the other three paths. The four limiters are identical instances in one orientation below the filter, and the four filter-to-limiter routes have the same length with vss shields on both sides. Every port is labelled on metal in the top cell. Extracted with capacitance only, each middle node and output carries about 19 fF of wiring, and the four outputs agree within 0.07 fF. The picture is rendered from the GDS by scripts/render_core.py.
 
 ## Getting started
 
@@ -99,12 +99,13 @@ Other targets are:
 
 | Target | What it does |
 |---|---|
-| `make layout` | Draws helquad_core into build/gds/helquad_core.gds (scripts/layout_core.py) |
+| `make layout` | Draws helquad_core into build/gds/helquad_core.gds (layout/core.py) |
 | `make bench BENCH=tuning CORNER=ss_cold` | One bench at one corner |
 | `make signoff` | The whole sign-off run of signoff/helquad_core.toml and signoff/helquad.toml |
 | `make crossings` | The shortest bench of each block at the corner crossings, outside CI, into doc/crossings.md |
 | `make mismatch-slow` | The 30-sample mismatch runs at ss_cold and ss_hot, outside CI, into doc/mismatch_slow.md |
 | `make mismatch-split` | Mismatch samples rerun with one block, and at ss_hot one limiter stage, at a time, outside CI, into doc/mismatch_split.md |
+| `make core-wiring` | Draws and extracts the core, and writes its wiring capacitance per net and beside each MIM, against the wiring budgets, into doc/core_wiring.md |
 | `make model-records` | The error model's sweeps over the band and the RC spread, and 10,000 mismatch draws, outside CI, into doc/model_records.md |
 | `make plots` | The datasheet's plots in doc/img/, from the run folders of a sign-off run (`PLOT_BUILDS`, default build/signoff/helquad) |
 

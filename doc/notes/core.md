@@ -14,7 +14,7 @@ The lvt devices are needed because regular-Vt inverters at ss, -40 C and 1.62 V 
 
 ## Core
 
-helquad_core holds the filter and four identical helquad_limiter instances. Because a limiter inverts, ip comes from p180, in from p0, qp from p270 and qn from p90. Then ip is in phase with buf_p and Q lags I. The core is drawn (scripts/layout_core.py), so the schematic carries no estimated wire loads, and the whole-chain benches simulate its extracted netlist.
+helquad_core holds the filter and four identical helquad_limiter instances. Because a limiter inverts, ip comes from p180, in from p0, qp from p270 and qn from p90. Then ip is in phase with buf_p and Q lags I. The core is drawn (layout/core.py), so the schematic carries no estimated wire loads, and the whole-chain benches simulate its extracted netlist.
 
 ## Benches
 
