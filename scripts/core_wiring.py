@@ -218,13 +218,31 @@ def build_record(netlist, model):
     couplings = sorted(((farads / FF, first, second) for (first, second), farads in pairs.items()
                         if first not in extracted.RAILS and second not in extracted.RAILS), reverse=True)
 
-    return {"nets": nets, "matching": matching, "mims": mim_rows, "stages": stage_rows,
+    # Split each limiter gate's wiring for the coupling ratios
+    gates = limiter_gates(pairs, by_key)
+
+    return {"nets": nets, "matching": matching, "mims": mim_rows, "stages": stage_rows, "gates": gates,
             "couplings": couplings[:TOP_PAIRS], "dummies": dummies,
             "internal": {"count": len(internal), "ground": sum(ground.get(net, 0.0) for net in internal) / FF,
                          "signal": sum(signal.get(net, 0.0) for net in internal) / FF},
             "capacitors": len(extracted.capacitors(netlist)),
             "wiring": sum(pairs.values()) / FF,
             "model": model}
+
+
+def limiter_gates(pairs, by_key):
+    """Each limiter gate's wiring split into ground, its own inverter's output (Miller),
+    the coupling MIM's driving plate (parallel) and other signal nets, in fF."""
+    rows = []
+    for gate, output, driver in (("g1", "d", "output"), ("g2", "o2", "d")):
+        for phase in PHASES:
+            net = by_key[(gate, phase)]
+            miller = pairs.get(tuple(sorted((net["net"], by_key[(output, phase)]["net"]))), 0.0) / FF
+            parallel = pairs.get(tuple(sorted((net["net"], by_key[(driver, phase)]["net"]))), 0.0) / FF
+            rows.append({"gate": gate, "phase": phase, "net": net["net"], "ground": net["ground"],
+                         "miller": miller, "parallel": parallel,
+                         "other": round(net["signal"] - miller - parallel, 9) + 0.0})
+    return rows
 
 
 # Write the record
@@ -325,6 +343,20 @@ def write_doc(path, record, run):
              "-" if row["limit"] is None else f"{row['limit']:g}",
              verdict(within(row["spread"], row["limit"]))] for row in record["stages"]]
     lines += table(["Stage", "Least (fF)", "Greatest (fF)", "Spread (fF)", "Limit (fF)", "Met"], rows)
+    lines += [
+        "",
+        "## Limiter gates",
+        "",
+        "The coupling ratios of the limiter's block bench (benches/blocks/limiter_drive.sp) take each gate's "
+        "drawn wiring from this table: wiring to ground and to other signal nets as a load to ground, wiring "
+        "to the inverter's own output between gate and output, where the inverter's gain multiplies it, and "
+        "wiring to the coupling MIM's driving plate beside the MIM.",
+        "",
+    ]
+    rows = [[f"limiter {row['phase']}, {row['gate']}", row["net"], figure(row["ground"]), figure(row["miller"]),
+             figure(row["parallel"]), figure(row["other"])] for row in record["gates"]]
+    lines += table(["Gate", "Net", "To ground (fF)", "To own output (fF)", "Beside the MIM (fF)",
+                    "To other signal nets (fF)"], rows)
     lines += [
         "",
         "## Largest couplings between signal nets",

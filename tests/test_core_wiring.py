@@ -239,3 +239,29 @@ def test_garbled_mim_size_fails():
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(ExtractedError, match="no such netlist"):
         core_wiring.build_record(tmp_path / "none.spice", TYPICAL)
+
+
+# Limiter gates for the coupling ratios
+
+def test_limiter_gates_split():
+    record = core_wiring.build_record(CASES / "core_wiring_gates.spice", TYPICAL)
+    gates = {(row["gate"], row["phase"]): row for row in record["gates"]}
+    first = gates[("g1", 0)]
+    print(f"g1 of limiter 0: {first}")
+    assert (first["ground"], first["miller"], first["parallel"]) == pytest.approx((2.5, 0.3, 0.5), rel=1e-6)
+    assert first["other"] == pytest.approx(0.0, abs=1e-9)
+    second = gates[("g2", 0)]
+    assert (second["ground"], second["miller"], second["parallel"]) == pytest.approx((3.5, 0.6, 0.4), rel=1e-6)
+    other = gates[("g2", 90)]
+    assert (other["miller"], other["parallel"], other["other"]) == pytest.approx((0.2, 0.4, 0.05), rel=1e-6)
+    assert gates[("g1", 90)]["miller"] == 0.0
+
+
+def test_limiter_gates_in_written_record(tmp_path):
+    record = core_wiring.build_record(CASES / "core_wiring_gates.spice", TYPICAL)
+    doc = tmp_path / "core_wiring.md"
+    core_wiring.write_doc(doc, record, {"layout": True, "date": "today", "commit": "0000000", "changed": False})
+    lines = doc.read_text().splitlines()
+    assert "| limiter 0, g2 | xlim0_xsecond_gate | 3.500 | 0.600 | 0.400 | 0.100 |" in lines
+    assert "| limiter 0, g1 | xlim0_xfront_gate | 2.500 | 0.300 | 0.500 | 0.000 |" in lines
+    assert "| limiter 90, g2 | xlim90_xsecond_gate | 3.500 | 0.200 | 0.400 | 0.050 |" in lines

@@ -28,7 +28,7 @@ cextra0 xcore.p0 0 1e-18
 cextra180 xcore.p180 0 1e-18
 
 .save v(ip) v(in) v(qp) v(qn)
-+ v(xcore.p0) v(xcore.p90) v(xcore.p180) v(xcore.p270) v(xcore.xlim0.xfront.gate)
++ v(xcore.p0) v(xcore.p90) v(xcore.p180) v(xcore.p270)
 * The second self-bias loop sets the duty cycle with a time constant near
 * 2.5 ns once the drive starts, so edges are read from 15 ns.
 .tran 1p 21.5n 0 1p
@@ -136,8 +136,8 @@ while pass <= 2
   let phase_chain_deg = 360*f*1e-12*((chain270_rise_ps + chain90_fall_ps) - (chain180_rise_ps + chain0_fall_ps))/2
   let phase_residual_deg = phase_error_deg - phase_ppf_deg - phase_chain_deg
 
-  * DFT fundamentals at the limiter inputs, differential and one a limiter
-  linearize v(xcore.p0) v(xcore.p90) v(xcore.p180) v(xcore.p270) v(xcore.xlim0.xfront.gate)
+  * DFT fundamentals at the limiter inputs, differential and one a phase
+  linearize v(xcore.p0) v(xcore.p90) v(xcore.p180) v(xcore.p270)
   set linplot = $curplot
   let tstop = {$tranplot}.tstart + {$tranplot}.cycles*{$tranplot}.period
   let window = (time ge {$tranplot}.tstart)*(time lt tstop)
@@ -151,20 +151,19 @@ while pass <= 2
   let a90 = 2*sqrt(mean(v(xcore.p90)*cosine*window)^2 + mean(v(xcore.p90)*sine*window)^2)/mean(window)
   let a180 = 2*sqrt(mean(v(xcore.p180)*cosine*window)^2 + mean(v(xcore.p180)*sine*window)^2)/mean(window)
   let a270 = 2*sqrt(mean(v(xcore.p270)*cosine*window)^2 + mean(v(xcore.p270)*sine*window)^2)/mean(window)
-  let ag = 2*sqrt(mean(v(xcore.xlim0.xfront.gate)*cosine*window)^2 + mean(v(xcore.xlim0.xfront.gate)*sine*window)^2)/mean(window)
   let imbalance_db = 20*log10(ai/aq)
   let level_imbalance_db = 10*log10(a0*a180/(a90*a270))
-  let gate_mv = 1000*ag
+  let p0_mv = 1000*a0
   setplot $tranplot
   let imbalance_db = {$linplot}.imbalance_db
   let level_imbalance_db = {$linplot}.level_imbalance_db
-  let gate_mv = {$linplot}.gate_mv
+  let p0_mv = {$linplot}.p0_mv
 
   * Keep the first run's figures and the second run's chain phase.
   if pass = 1
     echo "imbalance_db = $&imbalance_db"
     echo "level_imbalance_db = $&level_imbalance_db"
-    echo "gate_mv = $&gate_mv"
+    echo "p0_mv = $&p0_mv"
     echo "chain0_rise_ps = $&chain0_rise_ps"
     echo "chain0_fall_ps = $&chain0_fall_ps"
     echo "chain0_common_ps = $&chain0_common_ps"

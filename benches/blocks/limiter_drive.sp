@@ -45,6 +45,17 @@ vsense de dse dc 0
 xes vdde 0 dse o2e o2e helquad_limiter_second
 xec vdde 0 o2e oute helquad_limiter_chain
 
+* Drawn gate wiring, the worst of the four limiters in doc/core_wiring.md
+* (section Limiter gates), and the power-down park nfet's 0.5 fF on gate 2
+.param g1_ground=5.228f g1_miller=0.603f g1_parallel=0.252f
+.param g2_ground=5.427f g2_miller=0.628f g2_parallel=0.537f park=0.5f
+cg1 xef.gate 0 {g1_ground}
+cg1m xef.gate de {g1_miller}
+cg1p ine xef.gate {g1_parallel}
+cg2 xes.gate 0 {g2_ground + park}
+cg2m xes.gate o2e {g2_miller}
+cg2p dse xes.gate {g2_parallel}
+
 cla outa 0 30f
 clb outb 0 30f
 clc outc 0 30f

@@ -2,7 +2,7 @@
 
 # Core wiring
 
-This record lists the wiring capacitance of the drawn helquad_core (the filter and the four limiters) as Magic extracts it, with capacitance only, beside the project's first-cut wiring budgets. `make layout` drew the core and `signoff extract signoff/helquad_core.toml` extracted it into build/extracted/helquad_core.spice on 2026-12-24 20:58 UTC, at commit 6f3100b, with a clean tree. To renew it, run `make core-wiring` from the project root.
+This record lists the wiring capacitance of the drawn helquad_core (the filter and the four limiters) as Magic extracts it, with capacitance only, beside the project's first-cut wiring budgets. `make layout` drew the core and `signoff extract signoff/helquad_core.toml` extracted it into build/extracted/helquad_core.spice on 2026-12-24 21:16 UTC, at commit 3b29e5f, with uncommitted changes in the tree. To renew it, run `make core-wiring` from the project root.
 
 The netlist holds 178 wiring capacitors, 353.529 fF in all. Wiring to ground is wiring to vss and vdd, which are both AC ground. Wiring to signal nets is every other wiring capacitor on the net, and the total is the sum of the two, so a capacitor between two signal nets counts on both. The bottom-plate column is an estimate of each MIM's met3 plate to substrate from the plate's geometry (12.37 aF/um2 and 40.99 aF/um of edge on a plate 0.28 um wider and longer than the MIM). It is already inside the extracted wiring to ground, and is shown to say how much of that wiring the plates make.
 
@@ -99,6 +99,21 @@ Stage 1 joins each middle node to its filter input, stage 2 joins output p_k to 
 | Filter stage 2 | 2.360 | 2.385 | 0.025 | 0.2 | yes |
 | Limiter input couplings | 0.252 | 0.252 | 0.000 | - | - |
 | Limiter second couplings | 0.537 | 0.537 | 0.000 | - | - |
+
+## Limiter gates
+
+The coupling ratios of the limiter's block bench (benches/blocks/limiter_drive.sp) take each gate's drawn wiring from this table: wiring to ground and to other signal nets as a load to ground, wiring to the inverter's own output between gate and output, where the inverter's gain multiplies it, and wiring to the coupling MIM's driving plate beside the MIM.
+
+| Gate | Net | To ground (fF) | To own output (fF) | Beside the MIM (fF) | To other signal nets (fF) |
+|---|---|---|---|---|---|
+| limiter 0, g1 | xlim0_xfront_gate | 4.863 | 0.603 | 0.252 | 0.365 |
+| limiter 90, g1 | xlim90_xfront_gate | 4.863 | 0.603 | 0.252 | 0.365 |
+| limiter 180, g1 | xlim180_xfront_gate | 4.962 | 0.603 | 0.252 | 0.253 |
+| limiter 270, g1 | xlim270_xfront_gate | 4.864 | 0.603 | 0.252 | 0.365 |
+| limiter 0, g2 | xlim0_xsecond_gate | 5.174 | 0.628 | 0.537 | 0.240 |
+| limiter 90, g2 | xlim90_xsecond_gate | 5.074 | 0.628 | 0.537 | 0.353 |
+| limiter 180, g2 | xlim180_xsecond_gate | 5.074 | 0.628 | 0.537 | 0.353 |
+| limiter 270, g2 | xlim270_xsecond_gate | 5.074 | 0.628 | 0.537 | 0.353 |
 
 ## Largest couplings between signal nets
 
