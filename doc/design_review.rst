@@ -161,7 +161,10 @@ the specification, the plan and the first cut's results by a reader who had no p
        The frequency settles within 1.6 MHz by 10 ns, not within 5 ns of full amplitude, so this
        finding stays *partly open*. The phase error's 7 ns time constant at ss_cold is not the
        limiters' self-bias RC: with every feedback resistor halved, two 60 ns schematic runs at
-       ss_cold fitted 6.3 to 7.7 ns and 7.1 to 8.3 ns. Its cause is still not found.
+       ss_cold fitted 6.3 to 7.7 ns and 7.1 to 8.3 ns. Its cause is still not found. The redrawn
+       core leaves it as it was: one 60 ns run at ss_cold on the extracted core fitted 6.3 to
+       6.5 ns before the redraw and 6.1 to 6.3 ns after it (design notes, Redrawn core and the o2
+       interface).
    * - R18
      - The startup bench held the tank nodes 1 mV apart during the operating point, which leaves
        0.33 mA in the coil.
@@ -341,3 +344,68 @@ the tank's (3.02 against 3.28 % at ss_cold and 4.52 against 4.88 % at ff_cold, f
 the committed limiter), so the buffer adds almost none, and the imbalance did not move with the
 load resistor. The replaced bias branch (a diode-connected
 device for the cascode gate) was checked as well.
+
+Drawn-core re-centring
+----------------------
+
+A draw of 30 samples run once on the extracted core and once on its schematic put the drawn core
+1.8 times worse in sigma at ss_hot. The plan gained a redraw of the core re-centred on its
+extraction and a second look at the o2 interface, and a reader who had no part in it checked the
+plan by reading, hand calculation and a phasor solve of the idealised filter. Figures below are
+from the redrawn core unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The limiter was drawn at a 23.4 um pitch and a filter slice at 5.0 um, so each filter
+       output ran a long bus to its limiter and the stage-2 links were drawn as long as the
+       longest. Neither a 6 fF output nor a 9 fF middle-node budget could hold.
+     - Blocks the wiring budgets
+     - The limiter narrowed to one column at a 15.0 um pitch, each output's route 12.4 um
+       across. Middle nodes now carry 10.1 to 10.5 fF and outputs 9.4 to 9.9 fF (2.6 of it the
+       input MIM's plate), so both budgets are still missed. What each node reaches and why is
+       in the design notes (Redrawn core and the o2 interface). *Partly open.*
+     - doc/core_wiring.md (`make core-wiring`) and its tests (tests/test_core_wiring.py).
+   * - C2
+     - Each coupling MIM's met3 bottom plate sat on the gate that it drives, which the kit's MIM
+       model leaves out, and with the drawn gate wiring and the park device the second coupling
+       ratio falls below 4 at ff_cold.
+     - Blocks the coupling ratio of 4 at ff_cold
+     - Both plates on the driving side (filter output and d). The limiter bench takes the drawn
+       gate wiring and 0.5 fF for the park device. The committed MIMs then gave 3.83 and 3.39 at
+       ff_cold, so they grew to 168 and 173 fF, which read 4.18 and 4.50 there.
+     - limiter_drive of benches/blocks/core.toml at four corners; tests/test_limiter_drive_wiring.py
+       holds its gate wiring to the record.
+   * - C3
+     - Wiring in parallel with the filter MIMs (6.6 percent on either stage) lowers both poles off
+       the stagger's centre, while re-centring for the shunt would lift the imbalance at ff_cold.
+     - Risks the imbalance and phase error
+     - The unit MIM went from 1.875 to 1.81 um for the parallel wiring alone, so MIM and wiring
+       give 57.8 and 33.0 fF a leg again. Parallel wiring stays equal within 0.12 fF on every leg.
+     - quadrature and function rows at every corner; doc/core_wiring.md.
+   * - C4
+     - Two unpaired 30-sample sigmas can't judge a drawing.
+     - Risks a false verdict
+     - Nominal targets judge it. At ss_hot the filter output reads 54.5 mV (target 60) and the
+       imbalance 0.28 dB (target 0.25, 0.46 before); at ss_cold the drawn chain's delay reads
+       368 ps (target 310). All three are missed, and the design notes give the causes.
+       *Open.*
+     - function bench at ss_hot and core_edges of benches/blocks/core_drawn.toml at ss_cold, one
+       run each, recorded in the design notes.
+   * - C5
+     - The o2 sizing rule took inverter 3 alone, and the schematic alone misses the goal at
+       ss_cold.
+     - Blocks the goal at ss_cold
+     - Trip-point sigmas measured for each size. The rule's optimum (inverter 3 smaller) read
+       worse on paired draws, because at the slow corners inverter 3 does not clip and o3 is slow
+       too. Inverter 3 went to 1.5 units (paired sigma ratio 0.96 at ss_cold and 0.98 at ss_hot,
+       0.22 mA more at tt). The AC-coupled inverter 3, judged again on paired draws, cut the
+       sigma more but raised the mean at ss_cold, and was not taken.
+     - `make mismatch-slow`; doc/attempts/mismatch_slow.md; signoff/pending (mismatch-slow).

@@ -242,7 +242,7 @@ def kit_mim_model(pdk_root=None, variant="sky130A"):
 def mim_capacitance(mim, model):
     """Designed capacitance in farads, as the kit's model computes it at the typical corner."""
 
-    # Narrow each side as the kit's model does, which the schematic's 8.2 fF unit assumes
+    # Narrow each side as the kit's model does, as the schematic's unit sizes assume
     shrink = model["m3_dw"] + model["tol_m3"]
     width = mim.width + shrink
     length = mim.length + shrink

@@ -45,8 +45,8 @@ def cut_row(canvas, layer, size, space, x1, y1, x2, y2, margin):
     """Cuts of one size, centred in a box, as many as fit with the given margin."""
     nx = max(1, int((x2 - x1 - 2 * margin + space) // (size + space) + 1e-9))
     ny = max(1, int((y2 - y1 - 2 * margin + space) // (size + space) + 1e-9))
-    x0 = (x1 + x2) / 2 - (nx * size + (nx - 1) * space) / 2
-    y0 = (y1 + y2) / 2 - (ny * size + (ny - 1) * space) / 2
+    x0 = snap((x1 + x2) / 2 - (nx * size + (nx - 1) * space) / 2)
+    y0 = snap((y1 + y2) / 2 - (ny * size + (ny - 1) * space) / 2)
     for i in range(nx):
         for j in range(ny):
             cx = x0 + i * (size + space)
@@ -54,8 +54,14 @@ def cut_row(canvas, layer, size, space, x1, y1, x2, y2, margin):
             canvas.box(layer, cx, cy, cx + size, cy + size)
 
 
+def mcon(canvas, x, y):
+    """li to met1 contact, centred on x, y."""
+    canvas.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    canvas.box("li", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    canvas.box("met1", x - 0.115, y - 0.145, x + 0.115, y + 0.145)
+
+
 def via1(canvas, x, y):
-    """via between met1 and met2, centred on x, y."""
     canvas.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
     canvas.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
     canvas.box("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
@@ -73,11 +79,13 @@ def via3(canvas, x, y):
     canvas.box("met4", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
 
 
-def mcon(canvas, x, y):
-    """li to met1 contact, centred on x, y."""
-    canvas.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    canvas.box("li", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    canvas.box("met1", x - 0.115, y - 0.145, x + 0.115, y + 0.145)
+def stack(canvas, x, y, bottom="met1"):
+    """met1 (or met2) up to met4 at one point, with met3 grown to its minimum area."""
+    if bottom == "met1":
+        via1(canvas, x, y)
+    via2(canvas, x, y)
+    via3(canvas, x, y)
+    canvas.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
 
 # Poly resistor (res_high_po), drawn upright
@@ -129,28 +137,42 @@ def res_high_po(canvas, x, y, width, length, implants=True):
     return heads
 
 
-# MIM capacitor unit (cap_mim_m3_1): capm on a met3 bottom plate, via3 to the met4 top plate
+# MIM capacitor (cap_mim_m3_1): capm on a met3 bottom plate, via3 to the met4 top plate
 
-def mim(canvas, x, y, side):
-    canvas.box("capm", x, y, x + side, y + side)
-    plate = canvas.box("met3", x - 0.14, y - 0.14, x + side + 0.14, y + side + 0.14)
-    inner = side - 2 * 0.14
-    count = max(1, int((inner + 0.2) // 0.4))
-    span = count * 0.2 + (count - 1) * 0.2
-    x0 = snap(x + (side - span) / 2)
-    y0 = snap(y + (side - span) / 2)
-    for i in range(count):
-        for j in range(count):
-            vx = x0 + i * 0.4
-            vy = y0 + j * 0.4
-            canvas.box("via3", vx, vy, vx + 0.2, vy + 0.2)
-    top = canvas.box("met4", x0 - 0.065, y0 - 0.065, x0 + span + 0.065, y0 + span + 0.065)
+def mim(canvas, x, y, width, length=None, vias=None):
+    """width along x, length along y; returns the met3 plate and met4 top boxes.
+
+    Without vias the top plate is a full via3 array under met4 spanning the capm.
+    With vias (centres) met4 covers only their cluster.
+    """
+    length = width if length is None else length
+    canvas.box("capm", x, y, x + width, y + length)
+    plate = canvas.box("met3", x - 0.14, y - 0.14, x + width + 0.14, y + length + 0.14)
+    if vias is None:
+        centres = []
+        spans = []
+        for extent, start in ((width, x), (length, y)):
+            count = max(1, int((extent - 2 * 0.14 + 0.2) // 0.4))
+            span = count * 0.2 + (count - 1) * 0.2
+            spans.append((snap(start + (extent - span) / 2), count))
+        (x0, nx), (y0, ny) = spans
+        vias = [(x0 + 0.1 + i * 0.4, y0 + 0.1 + j * 0.4) for i in range(nx) for j in range(ny)]
+    for vx, vy in vias:
+        canvas.box("via3", vx - 0.1, vy - 0.1, vx + 0.1, vy + 0.1)
+    xs = [vx for vx, _ in vias]
+    ys = [vy for _, vy in vias]
+    top = canvas.box("met4", min(xs) - 0.165, min(ys) - 0.165, max(xs) + 0.165, max(ys) + 0.165)
     return plate, top
 
 
 # MOS transistor, fingers upright, source columns first and last
 
 SD = 0.29
+
+
+def mos_width(length, fingers):
+    """Diffusion width of a device drawn by mos()."""
+    return SD + fingers * (length + SD)
 
 
 def mos(canvas, x, y, kind, width, length, fingers, strap_y=None):
@@ -164,7 +186,7 @@ def mos(canvas, x, y, kind, width, length, fingers, strap_y=None):
     pitch = length + SD
     if strap_y is None:
         strap_y = y + finger / 2
-    diff_w = SD + fingers * pitch
+    diff_w = mos_width(length, fingers)
     diff = canvas.box("diff", x, y, x + diff_w, y + finger)
     implant = "nsdm" if kind == "n" else "psdm"
     canvas.box(implant, x - 0.125, y - 0.125, x + diff_w + 0.125, y + finger + 0.125)
@@ -209,6 +231,8 @@ def mos(canvas, x, y, kind, width, length, fingers, strap_y=None):
     return {"source": source, "drain": drain, "gate": gate, "diff": diff}
 
 
+# Substrate and well taps
+
 def tap(canvas, x1, y1, x2, y2, kind):
     """Substrate (p) or well (n) tap strip with li and met1 over it."""
     canvas.box("tap", x1, y1, x2, y2)
@@ -222,7 +246,7 @@ def tap(canvas, x1, y1, x2, y2, kind):
     return canvas.box("met1", x1, y1, x2, y2)
 
 
-# Wiring
+# Straight wires
 
 def wire(canvas, layer, points, width):
     """Manhattan path through the points, square ends grown by half the width."""
@@ -239,39 +263,6 @@ def m2(canvas, *points):
     wire(canvas, "met2", points, 0.26)
 
 
-def m3(canvas, *points):
-    wire(canvas, "met3", points, 0.4)
-
-
-def center(box):
-    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-
-
-# MIM reached at chosen vias
-
-def limiter_mim(canvas, x, y, side, vias):
-    """cap_mim_m3_1 with its top plate reached only at the given via3 centres."""
-    canvas.box("capm", x, y, x + side, y + side)
-    plate = canvas.box("met3", x - 0.14, y - 0.14, x + side + 0.14, y + side + 0.14)
-    for vx, vy in vias:
-        canvas.box("via3", vx - 0.1, vy - 0.1, vx + 0.1, vy + 0.1)
-    xs = [vx for vx, _ in vias]
-    ys = [vy for _, vy in vias]
-    top = canvas.box("met4", min(xs) - 0.165, min(ys) - 0.165, max(xs) + 0.165, max(ys) + 0.165)
-    return plate, top
-
-
-def bias_resistor(canvas, x, head_y, bias):
-    """Bias resistor whose top head starts at head_y; returns the top head's centre x
-    and the bottom head's centre."""
-    width, length = bias
-    y = head_y - HEAD - snap(length - 0.16)
-    bottom, top = res_high_po(canvas, x, y, width, length)
-    return center(top)[0], center(bottom)
-
-
-# Straight wires on one layer
-
 def hbar(canvas, layer, y, x1, x2, width):
     """Horizontal wire, ends grown by half the width."""
     half = width / 2
@@ -283,10 +274,5 @@ def vbar(canvas, layer, x, y1, y2, width):
     canvas.box(layer, x - half, min(y1, y2) - half, x + half, max(y1, y2) + half)
 
 
-def stack(canvas, x, y, bottom="met1"):
-    """met1 (or met2) up to met4 at one point, with met3 grown to its minimum area."""
-    if bottom == "met1":
-        via1(canvas, x, y)
-    via2(canvas, x, y)
-    via3(canvas, x, y)
-    canvas.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+def center(box):
+    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)

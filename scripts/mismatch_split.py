@@ -39,7 +39,6 @@ STAGE_GATES = {"xfront_gate": "inverter1", "xsecond_gate": "inverter2", "o2": "i
 LIMITER_GATE = re.compile(r"^xlim\d+_(\w+)$")
 BLOCK_GROUPS = {"helquad_buffer": "buffer", "helquad_vco": "oscillator", "helquad_capbank": "oscillator",
                 "helquad_bias": "oscillator", "helquad_coil": "oscillator"}
-FILTER_UNIT = re.compile(r"\bw=1\.875\b.*\bl=1\.875\b|\bl=1\.875\b.*\bw=1\.875\b")
 DEVICE = re.compile(r"^x\S*\s.*\b(sky130_fd_pr__\w+)", re.IGNORECASE)
 
 
@@ -71,7 +70,8 @@ def group_of(block, statement, stages=False):
         kind = DEVICE.match(statement).group(1)
         if kind.startswith("sky130_fd_pr__res_high_po_2p85"):
             return "filter"
-        if kind == "sky130_fd_pr__cap_mim_m3_1" and FILTER_UNIT.search(statement):
+        # A MIM with no limiter net on either plate is a filter unit or one of its dummies
+        if kind == "sky130_fd_pr__cap_mim_m3_1" and not any(net.startswith("xlim") for net in statement.split()[1:3]):
             return "filter"
         return stage_of(statement) if stages else "limiters"
     if block in BLOCK_GROUPS:
@@ -211,7 +211,7 @@ def write_doc(path, record):
         "devices carry mult=1e12, which enters the kit's models only in the mismatch term, so their draws are "
         "still taken in order and silenced, and each group sees exactly the draws that it has in the whole run. "
         "The limiter chains are every device of the extracted core but the filter's 2.85 um resistors and "
-        "1.875 um capacitor units. The split by limiter stage sorts each extracted transistor by the net on its "
+        "its capacitor units and dummies, the MIMs with no limiter net. The split by limiter stage sorts each extracted transistor by the net on its "
         "gate.",
         "",
         f"The figures below come from `{record['command']}`, run on {record['date']} in "

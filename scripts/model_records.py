@@ -47,7 +47,7 @@ MISMATCH_CODE = 8
 PARTS_SAMPLES = 10
 LIMITER_SAMPLES = 20
 # The part geometries that parts_mismatch.sp holds
-MEASURED_KINDS = {("cap_mim_m3_1 w=1.875 l=1.875", False), ("res_high_po w=2.85 l=11.96", True)}
+MEASURED_KINDS = {("cap_mim_m3_1 w=1.81 l=1.81", False), ("res_high_po w=2.85 l=11.96", True)}
 
 # The mismatch bench's figures at tt with the extracted core, 30 samples, from the CI run of commit
 # bdc4d41 on 2026-12-24 (mean -/+ 3 sigma of -2.3826 and +1.6728 deg), typed in because this record
@@ -508,7 +508,7 @@ def write_doc(path, record):
         body = [["Filter resistor (res_high_po w=2.85 l=11.96)", f"{100 * sigmas['resistor']:.3f} % of "
                  f"{sigmas['resistor_ohms']:.1f} ohm", f"parts_mismatch, {PARTS_SAMPLES} samples of 30 units, "
                  "sigmas pooled"],
-                ["MIM unit (cap_mim_m3_1 w=1.875 l=1.875)", f"{100 * sigmas['capacitor']:.3f} % of "
+                ["MIM unit (cap_mim_m3_1 w=1.81 l=1.81)", f"{100 * sigmas['capacitor']:.3f} % of "
                  f"{sigmas['capacitor_ff']:.3f} fF", "the same runs"],
                 ["Limiter trip offset at inverter 2 to 3", f"{sigmas['trip_mv']:.3f} mV",
                  f"drawn_sigma_mv of limiter_mismatch, {LIMITER_SAMPLES} samples of 30 pairs, pooled"],

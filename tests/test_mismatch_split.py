@@ -126,3 +126,14 @@ def test_reuse_reads_earlier_rerun(tmp_path):
     earlier.mkdir(parents=True)
     (earlier / "post.log").write_text("phase_error_signed_deg = 0.5\n")
     assert mismatch_split.run_group(sample, "filter", tmp_path / "ss_hot", reuse=True) == pytest.approx(0.5)
+
+
+def test_filter_mims_sorted_by_net_not_size():
+    unit = "X2 xppf_m0 ppf_ref sky130_fd_pr__cap_mim_m3_1 l=1.81 w=1.81"
+    dummy = "X3 vss vss sky130_fd_pr__cap_mim_m3_1 l=1.81 w=1.81"
+    coupling = "X4 xlim90_xfront_gate p90 sky130_fd_pr__cap_mim_m3_1 l=9 w=9"
+    print("sorting a filter unit, a dummy and a limiter coupling MIM")
+    assert mismatch_split.group_of("helquad_core", unit) == "filter"
+    assert mismatch_split.group_of("helquad_core", dummy) == "filter"
+    assert mismatch_split.group_of("helquad_core", coupling) == "limiters"
+    assert mismatch_split.group_of("helquad_core", coupling, stages=True) == "passives"

@@ -47,8 +47,8 @@ xec vdde 0 o2e oute helquad_limiter_chain
 
 * Drawn gate wiring, the worst of the four limiters in doc/core_wiring.md
 * (section Limiter gates), and the power-down park nfet's 0.5 fF on gate 2
-.param g1_ground=5.228f g1_miller=0.603f g1_parallel=0.252f
-.param g2_ground=5.427f g2_miller=0.628f g2_parallel=0.537f park=0.5f
+.param g1_ground=3.174f g1_miller=0.633f g1_parallel=0.383f
+.param g2_ground=3.079f g2_miller=0.595f g2_parallel=0.351f park=0.5f
 cg1 xef.gate 0 {g1_ground}
 cg1m xef.gate de {g1_miller}
 cg1p ine xef.gate {g1_parallel}

@@ -7,7 +7,7 @@ ires vss res dc 0 ac 1
 xres res vss vss sky130_fd_pr__res_high_po w=2.85 l=11.96 $ one filter leg, as helquad_ppf draws it
 icap vss cap dc 0 ac 1
 rcap cap vss 1e12 $ DC path for the floating plate only
-xcap cap vss sky130_fd_pr__cap_mim_m3_1 w=1.875 l=1.875 $ the filter's unit
+xcap cap vss sky130_fd_pr__cap_mim_m3_1 w=1.81 l=1.81 $ the filter's unit
 .ends unit
 
 * five units a group

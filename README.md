@@ -81,7 +81,7 @@ The datasheet (doc/datasheet.md) is the user guide, with the results at every co
 
 ![helquad_core as drawn](doc/img/helquad_core.png)
 
-helquad_core is drawn by layout/core.py with klayout.db on the kit's layers, from the device kinds in layout/devices.py (13719 um2 by signoff's area figure). The script takes the nets of each filter leg and the unit count of each stage from the filter's schematic, so the drawing follows the schematic and LVS checks how it is placed and wired. The filter is four slices side by side in the order 0, 90, 270, 180 with a dummy slice at each end, so each pair of opposite phases is symmetric about the centre. A slice holds its stage 1 capacitor as one column of seven unit MIMs, its two resistor legs (one res_high_po segment each) and its stage 2 capacitor as a column of four units, and the arrays sit in a ring of dummies tied to vss. Each ring closure is drawn like the other three paths. The four limiters are identical instances in one orientation below the filter, and the four filter-to-limiter routes have the same length with vss shields on both sides. Every port is labelled on metal in the top cell. Extracted with capacitance only, each middle node and output carries about 19 fF of wiring, and the four outputs agree within 0.07 fF. The picture is rendered from the GDS by scripts/render_core.py.
+helquad_core is drawn by layout/core.py with klayout.db on the kit's layers (9292 um2 by signoff's area figure), from the device kinds in layout/devices.py. The script reads the filter's nets, unit counts and unit sizes from the filter's schematic and every device size of the limiter from the limiter's schematic, so the drawing follows the schematics and LVS checks how it is placed and wired. The filter is four slices side by side in the order 0, 90, 270, 180 with a dummy slice at each end, so each pair of opposite phases is symmetric about the centre. A slice holds its stage 1 capacitor as one column of seven unit MIMs, its two resistor legs on one poly strip whose middle head is the middle node, and its stage 2 capacitor as a column of four units, and the arrays sit in a ring of dummies tied to vss. Each ring closure is drawn like the other three paths. The limiter is one column with the input MIM on top, then inverter 1, the second MIM and inverters 2 to 5. Its bias resistors stand beside the rows, the gate ends on the nfet side and the output ends on the pfet side, and each coupling MIM has its met3 bottom plate on the driving side. The four limiters are identical instances in one orientation, in a row under the filter at their own width with a vss line between neighbours, and the four filter-to-limiter routes are drawn to the same length. Every port is labelled on metal in the top cell. doc/core_wiring.md lists each net's extracted wiring against its budget (`make core-wiring`). The picture is rendered from the GDS by scripts/render_core.py.
 
 ## Getting started
 

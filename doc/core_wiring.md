@@ -2,9 +2,9 @@
 
 # Core wiring
 
-This record lists the wiring capacitance of the drawn helquad_core (the filter and the four limiters) as Magic extracts it, with capacitance only, beside the project's first-cut wiring budgets. `make layout` drew the core and `signoff extract signoff/helquad_core.toml` extracted it into build/extracted/helquad_core.spice on 2026-12-24 21:16 UTC, at commit 3b29e5f, with uncommitted changes in the tree. To renew it, run `make core-wiring` from the project root.
+This record lists the wiring capacitance of the drawn helquad_core (the filter and the four limiters) as Magic extracts it, with capacitance only, beside the project's first-cut wiring budgets. `make layout` drew the core and `signoff extract signoff/helquad_core.toml` extracted it into build/extracted/helquad_core.spice on 2026-12-24 22:03 UTC, at commit 45f0824, with uncommitted changes in the tree. To renew it, run `make core-wiring` from the project root.
 
-The netlist holds 178 wiring capacitors, 353.529 fF in all. Wiring to ground is wiring to vss and vdd, which are both AC ground. Wiring to signal nets is every other wiring capacitor on the net, and the total is the sum of the two, so a capacitor between two signal nets counts on both. The bottom-plate column is an estimate of each MIM's met3 plate to substrate from the plate's geometry (12.37 aF/um2 and 40.99 aF/um of edge on a plate 0.28 um wider and longer than the MIM). It is already inside the extracted wiring to ground, and is shown to say how much of that wiring the plates make.
+The netlist holds 208 wiring capacitors, 397.023 fF in all. Wiring to ground is wiring to vss and vdd, which are both AC ground. Wiring to signal nets is every other wiring capacitor on the net, and the total is the sum of the two, so a capacitor between two signal nets counts on both. The bottom-plate column is an estimate of each MIM's met3 plate to substrate from the plate's geometry (12.37 aF/um2 and 40.99 aF/um of edge on a plate 0.28 um wider and longer than the MIM). It is already inside the extracted wiring to ground, and is shown to say how much of that wiring the plates make.
 
 ## Signal nets
 
@@ -12,47 +12,47 @@ The budgets hold the wiring to ground. A filter output's budget takes in its rou
 
 | Node | Net | To ground (fF) | To signal nets (fF) | Total (fF) | Bottom plates, estimate (fF) | Budget (fF) | Within budget |
 |---|---|---|---|---|---|---|---|
-| filter input | buf_p | 5.137 | 7.092 | 12.229 | 2.875 | - | - |
-| filter input | buf_n | 4.781 | 7.924 | 12.705 | 2.875 | - | - |
-| filter input | ppf_ref | 8.912 | 13.438 | 22.350 | 5.751 | - | - |
-| middle node | xppf_m0 | 10.924 | 8.473 | 19.397 | 1.643 | 9 | no |
-| middle node | xppf_m90 | 10.779 | 8.505 | 19.284 | 1.643 | 9 | no |
-| middle node | xppf_m180 | 11.169 | 7.819 | 18.988 | 1.643 | 9 | no |
-| middle node | xppf_m270 | 10.795 | 8.451 | 19.246 | 1.643 | 9 | no |
-| filter output | p0 | 8.866 | 3.049 | 11.915 | - | 6 | no |
-| filter output | p90 | 8.434 | 3.469 | 11.903 | - | 6 | no |
-| filter output | p180 | 8.893 | 3.048 | 11.942 | - | 6 | no |
-| filter output | p270 | 8.422 | 3.479 | 11.901 | - | 6 | no |
-| limiter 0, g1 | xlim0_xfront_gate | 4.863 | 1.219 | 6.082 | 2.431 | 3 | no |
-| limiter 0, d | xlim0_d | 3.935 | 1.188 | 5.123 | - | 3 | no |
-| limiter 0, g2 | xlim0_xsecond_gate | 5.174 | 1.405 | 6.580 | 2.280 | 3 | no |
-| limiter 0, o2 | xlim0_o2 | 5.204 | 1.116 | 6.321 | - | 3 | no |
-| limiter 0, o3 | xlim0_xchain_o3 | 3.477 | 0.850 | 4.327 | - | 3 | no |
-| limiter 0, o4 | xlim0_xchain_o4 | 4.210 | 0.968 | 5.178 | - | 3 | no |
-| limiter 90, g1 | xlim90_xfront_gate | 4.863 | 1.219 | 6.082 | 2.431 | 3 | no |
-| limiter 90, d | xlim90_d | 3.935 | 1.188 | 5.123 | - | 3 | no |
-| limiter 90, g2 | xlim90_xsecond_gate | 5.074 | 1.519 | 6.593 | 2.280 | 3 | no |
-| limiter 90, o2 | xlim90_o2 | 5.204 | 1.116 | 6.321 | - | 3 | no |
-| limiter 90, o3 | xlim90_xchain_o3 | 3.477 | 0.850 | 4.327 | - | 3 | no |
-| limiter 90, o4 | xlim90_xchain_o4 | 4.210 | 0.968 | 5.178 | - | 3 | no |
-| limiter 180, g1 | xlim180_xfront_gate | 4.962 | 1.107 | 6.069 | 2.431 | 3 | no |
-| limiter 180, d | xlim180_d | 3.935 | 1.187 | 5.122 | - | 3 | no |
-| limiter 180, g2 | xlim180_xsecond_gate | 5.074 | 1.519 | 6.593 | 2.280 | 3 | no |
-| limiter 180, o2 | xlim180_o2 | 5.204 | 1.116 | 6.321 | - | 3 | no |
-| limiter 180, o3 | xlim180_xchain_o3 | 3.477 | 0.850 | 4.327 | - | 3 | no |
-| limiter 180, o4 | xlim180_xchain_o4 | 4.210 | 0.968 | 5.178 | - | 3 | no |
-| limiter 270, g1 | xlim270_xfront_gate | 4.864 | 1.219 | 6.083 | 2.431 | 3 | no |
-| limiter 270, d | xlim270_d | 3.935 | 1.188 | 5.123 | - | 3 | no |
-| limiter 270, g2 | xlim270_xsecond_gate | 5.074 | 1.519 | 6.593 | 2.280 | 3 | no |
-| limiter 270, o2 | xlim270_o2 | 5.204 | 1.116 | 6.321 | - | 3 | no |
-| limiter 270, o3 | xlim270_xchain_o3 | 3.477 | 0.850 | 4.327 | - | 3 | no |
-| limiter 270, o4 | xlim270_xchain_o4 | 4.210 | 0.968 | 5.178 | - | 3 | no |
-| IP output | ip | 3.508 | 0.552 | 4.060 | - | - | - |
-| IP output | in | 3.508 | 0.552 | 4.060 | - | - | - |
-| IP output | qp | 3.508 | 0.552 | 4.060 | - | - | - |
-| IP output | qn | 3.508 | 0.552 | 4.060 | - | - | - |
+| filter input | buf_p | 5.280 | 7.311 | 12.591 | 2.777 | - | - |
+| filter input | buf_n | 4.714 | 7.839 | 12.553 | 2.777 | - | - |
+| filter input | ppf_ref | 8.626 | 13.543 | 22.169 | 5.554 | - | - |
+| middle node | xppf_m0 | 10.175 | 7.980 | 18.155 | 1.587 | 9 | no |
+| middle node | xppf_m90 | 10.140 | 7.885 | 18.025 | 1.587 | 9 | no |
+| middle node | xppf_m180 | 10.494 | 7.327 | 17.820 | 1.587 | 9 | no |
+| middle node | xppf_m270 | 10.167 | 7.860 | 18.028 | 1.587 | 9 | no |
+| filter output | p0 | 9.896 | 3.159 | 13.055 | 2.587 | 6 | no |
+| filter output | p90 | 9.434 | 3.640 | 13.074 | 2.587 | 6 | no |
+| filter output | p180 | 9.901 | 3.165 | 13.066 | 2.587 | 6 | no |
+| filter output | p270 | 9.431 | 3.650 | 13.081 | 2.587 | 6 | no |
+| limiter 0, g1 | xlim0_xfront_gate | 3.174 | 1.016 | 4.190 | - | 3 | no |
+| limiter 0, d | xlim0_d | 7.265 | 1.248 | 8.513 | 2.716 | 3 | no |
+| limiter 0, g2 | xlim0_xsecond_gate | 3.065 | 0.960 | 4.024 | - | 3 | no |
+| limiter 0, o2 | xlim0_o2 | 5.734 | 1.352 | 7.086 | - | 3 | no |
+| limiter 0, o3 | xlim0_xchain_o3 | 4.203 | 1.136 | 5.339 | - | 3 | no |
+| limiter 0, o4 | xlim0_xchain_o4 | 4.193 | 1.188 | 5.381 | - | 3 | no |
+| limiter 90, g1 | xlim90_xfront_gate | 3.117 | 1.059 | 4.176 | - | 3 | no |
+| limiter 90, d | xlim90_d | 7.262 | 1.248 | 8.510 | 2.716 | 3 | no |
+| limiter 90, g2 | xlim90_xsecond_gate | 3.031 | 0.984 | 4.015 | - | 3 | no |
+| limiter 90, o2 | xlim90_o2 | 5.734 | 1.352 | 7.086 | - | 3 | no |
+| limiter 90, o3 | xlim90_xchain_o3 | 4.203 | 1.136 | 5.339 | - | 3 | no |
+| limiter 90, o4 | xlim90_xchain_o4 | 4.193 | 1.188 | 5.381 | - | 3 | no |
+| limiter 180, g1 | xlim180_xfront_gate | 3.117 | 1.059 | 4.176 | - | 3 | no |
+| limiter 180, d | xlim180_d | 7.319 | 1.206 | 8.525 | 2.716 | 3 | no |
+| limiter 180, g2 | xlim180_xsecond_gate | 3.031 | 0.984 | 4.015 | - | 3 | no |
+| limiter 180, o2 | xlim180_o2 | 5.767 | 1.327 | 7.094 | - | 3 | no |
+| limiter 180, o3 | xlim180_xchain_o3 | 4.203 | 1.136 | 5.339 | - | 3 | no |
+| limiter 180, o4 | xlim180_xchain_o4 | 4.193 | 1.188 | 5.381 | - | 3 | no |
+| limiter 270, g1 | xlim270_xfront_gate | 3.117 | 1.059 | 4.176 | - | 3 | no |
+| limiter 270, d | xlim270_d | 7.262 | 1.248 | 8.510 | 2.716 | 3 | no |
+| limiter 270, g2 | xlim270_xsecond_gate | 3.031 | 0.984 | 4.015 | - | 3 | no |
+| limiter 270, o2 | xlim270_o2 | 5.734 | 1.352 | 7.086 | - | 3 | no |
+| limiter 270, o3 | xlim270_xchain_o3 | 4.203 | 1.136 | 5.339 | - | 3 | no |
+| limiter 270, o4 | xlim270_xchain_o4 | 4.193 | 1.188 | 5.381 | - | 3 | no |
+| IP output | ip | 4.173 | 0.644 | 4.817 | - | - | - |
+| IP output | in | 4.173 | 0.644 | 4.817 | - | - | - |
+| IP output | qp | 4.173 | 0.644 | 4.817 | - | - | - |
+| IP output | qn | 4.173 | 0.644 | 4.817 | - | - | - |
 
-The 8 unnamed nets, the joints of the limiters' two-segment bias resistors, carry 16.532 fF to ground and 0.818 fF to signal nets in all.
+The 8 unnamed nets, the joints of the limiters' two-segment bias resistors, carry 16.696 fF to ground and 2.182 fF to signal nets in all.
 
 ## Matching
 
@@ -60,15 +60,15 @@ Each row compares the total wiring of nets that must match.
 
 | Nets | Total (fF) | Spread (fF) | Limit (fF) | Met |
 |---|---|---|---|---|
-| buf_p against buf_n | 12.229, 12.705 | 0.476 | 0.1 | no |
-| Filter middle nodes | 19.397, 19.284, 18.988, 19.246 | 0.409 | - | - |
-| Filter outputs | 11.915, 11.903, 11.942, 11.901 | 0.040 | 0.1 | yes |
-| g1 of the four limiters | 6.082, 6.082, 6.069, 6.083 | 0.014 | - | - |
-| d of the four limiters | 5.123, 5.123, 5.122, 5.123 | 0.001 | - | - |
-| g2 of the four limiters | 6.580, 6.593, 6.593, 6.593 | 0.013 | - | - |
-| o2 of the four limiters | 6.321, 6.321, 6.321, 6.321 | 0.000 | - | - |
-| o3 of the four limiters | 4.327, 4.327, 4.327, 4.327 | 0.000 | - | - |
-| o4 of the four limiters | 5.178, 5.178, 5.178, 5.178 | 0.000 | - | - |
+| buf_p against buf_n | 12.591, 12.553 | 0.037 | 0.1 | yes |
+| Filter middle nodes | 18.155, 18.025, 17.820, 18.028 | 0.335 | - | - |
+| Filter outputs | 13.055, 13.074, 13.066, 13.081 | 0.026 | 0.1 | yes |
+| g1 of the four limiters | 4.190, 4.176, 4.176, 4.176 | 0.015 | - | - |
+| d of the four limiters | 8.513, 8.510, 8.525, 8.510 | 0.015 | - | - |
+| g2 of the four limiters | 4.024, 4.015, 4.015, 4.015 | 0.009 | - | - |
+| o2 of the four limiters | 7.086, 7.086, 7.094, 7.086 | 0.008 | - | - |
+| o3 of the four limiters | 5.339, 5.339, 5.339, 5.339 | 0.000 | - | - |
+| o4 of the four limiters | 5.381, 5.381, 5.381, 5.381 | 0.000 | - | - |
 
 ## Wiring in parallel with the MIMs
 
@@ -76,29 +76,29 @@ Stage 1 joins each middle node to its filter input, stage 2 joins output p_k to 
 
 | MIM | Nets (top / bottom) | Units | Unit size (um) | Designed (fF) | Parallel wiring (fF) | Of the MIM (%) |
 |---|---|---|---|---|---|---|
-| Stage 1, leg 0 | xppf_m0 / ppf_ref | 7 | 1.875 x 1.875 | 57.76 | 3.855 | 6.67 |
-| Stage 1, leg 90 | xppf_m90 / buf_n | 7 | 1.875 x 1.875 | 57.76 | 3.848 | 6.66 |
-| Stage 1, leg 180 | xppf_m180 / ppf_ref | 7 | 1.875 x 1.875 | 57.76 | 3.755 | 6.50 |
-| Stage 1, leg 270 | xppf_m270 / buf_p | 7 | 1.875 x 1.875 | 57.76 | 3.700 | 6.41 |
-| Stage 2, leg 0 | p0 / xppf_m90 | 4 | 1.875 x 1.875 | 33.00 | 2.377 | 7.20 |
-| Stage 2, leg 90 | p90 / xppf_m180 | 4 | 1.875 x 1.875 | 33.00 | 2.366 | 7.17 |
-| Stage 2, leg 180 | p180 / xppf_m270 | 4 | 1.875 x 1.875 | 33.00 | 2.385 | 7.23 |
-| Stage 2, leg 270 | p270 / xppf_m0 | 4 | 1.875 x 1.875 | 33.00 | 2.360 | 7.15 |
-| Limiter 0, input coupling | p0 / xlim0_xfront_gate | 1 | 8.6 x 8.6 | 153.58 | 0.252 | 0.16 |
-| Limiter 90, input coupling | p90 / xlim90_xfront_gate | 1 | 8.6 x 8.6 | 153.58 | 0.252 | 0.16 |
-| Limiter 180, input coupling | p180 / xlim180_xfront_gate | 1 | 8.6 x 8.6 | 153.58 | 0.252 | 0.16 |
-| Limiter 270, input coupling | p270 / xlim270_xfront_gate | 1 | 8.6 x 8.6 | 153.58 | 0.252 | 0.16 |
-| Limiter 0, second coupling | xlim0_d / xlim0_xsecond_gate | 1 | 8.2 x 8.2 | 139.87 | 0.537 | 0.38 |
-| Limiter 90, second coupling | xlim90_d / xlim90_xsecond_gate | 1 | 8.2 x 8.2 | 139.87 | 0.537 | 0.38 |
-| Limiter 180, second coupling | xlim180_d / xlim180_xsecond_gate | 1 | 8.2 x 8.2 | 139.87 | 0.537 | 0.38 |
-| Limiter 270, second coupling | xlim270_d / xlim270_xsecond_gate | 1 | 8.2 x 8.2 | 139.87 | 0.537 | 0.38 |
+| Stage 1, leg 0 | xppf_m0 / ppf_ref | 7 | 1.81 x 1.81 | 54.10 | 3.788 | 7.00 |
+| Stage 1, leg 90 | xppf_m90 / buf_n | 7 | 1.81 x 1.81 | 54.10 | 3.782 | 6.99 |
+| Stage 1, leg 180 | xppf_m180 / ppf_ref | 7 | 1.81 x 1.81 | 54.10 | 3.689 | 6.82 |
+| Stage 1, leg 270 | xppf_m270 / buf_p | 7 | 1.81 x 1.81 | 54.10 | 3.673 | 6.79 |
+| Stage 2, leg 0 | p0 / xppf_m90 | 4 | 1.81 x 1.81 | 30.92 | 2.107 | 6.81 |
+| Stage 2, leg 90 | p90 / xppf_m180 | 4 | 1.81 x 1.81 | 30.92 | 2.097 | 6.78 |
+| Stage 2, leg 180 | p180 / xppf_m270 | 4 | 1.81 x 1.81 | 30.92 | 2.116 | 6.84 |
+| Stage 2, leg 270 | p270 / xppf_m0 | 4 | 1.81 x 1.81 | 30.92 | 2.091 | 6.76 |
+| Limiter 0, input coupling | xlim0_xfront_gate / p0 | 1 | 9 x 9 | 167.92 | 0.383 | 0.23 |
+| Limiter 90, input coupling | xlim90_xfront_gate / p90 | 1 | 9 x 9 | 167.92 | 0.383 | 0.23 |
+| Limiter 180, input coupling | xlim180_xfront_gate / p180 | 1 | 9 x 9 | 167.92 | 0.383 | 0.23 |
+| Limiter 270, input coupling | xlim270_xfront_gate / p270 | 1 | 9 x 9 | 167.92 | 0.383 | 0.23 |
+| Limiter 0, second coupling | xlim0_xsecond_gate / xlim0_d | 1 | 6.6 x 12.6 | 172.64 | 0.351 | 0.20 |
+| Limiter 90, second coupling | xlim90_xsecond_gate / xlim90_d | 1 | 6.6 x 12.6 | 172.64 | 0.351 | 0.20 |
+| Limiter 180, second coupling | xlim180_xsecond_gate / xlim180_d | 1 | 6.6 x 12.6 | 172.64 | 0.351 | 0.20 |
+| Limiter 270, second coupling | xlim270_xsecond_gate / xlim270_d | 1 | 6.6 x 12.6 | 172.64 | 0.351 | 0.20 |
 
 | Stage | Least (fF) | Greatest (fF) | Spread (fF) | Limit (fF) | Met |
 |---|---|---|---|---|---|
-| Filter stage 1 | 3.700 | 3.855 | 0.155 | 0.2 | yes |
-| Filter stage 2 | 2.360 | 2.385 | 0.025 | 0.2 | yes |
-| Limiter input couplings | 0.252 | 0.252 | 0.000 | - | - |
-| Limiter second couplings | 0.537 | 0.537 | 0.000 | - | - |
+| Filter stage 1 | 3.673 | 3.788 | 0.115 | 0.2 | yes |
+| Filter stage 2 | 2.091 | 2.116 | 0.025 | 0.2 | yes |
+| Limiter input couplings | 0.383 | 0.383 | 0.000 | - | - |
+| Limiter second couplings | 0.351 | 0.351 | 0.000 | - | - |
 
 ## Limiter gates
 
@@ -106,14 +106,14 @@ The coupling ratios of the limiter's block bench (benches/blocks/limiter_drive.s
 
 | Gate | Net | To ground (fF) | To own output (fF) | Beside the MIM (fF) | To other signal nets (fF) |
 |---|---|---|---|---|---|
-| limiter 0, g1 | xlim0_xfront_gate | 4.863 | 0.603 | 0.252 | 0.365 |
-| limiter 90, g1 | xlim90_xfront_gate | 4.863 | 0.603 | 0.252 | 0.365 |
-| limiter 180, g1 | xlim180_xfront_gate | 4.962 | 0.603 | 0.252 | 0.253 |
-| limiter 270, g1 | xlim270_xfront_gate | 4.864 | 0.603 | 0.252 | 0.365 |
-| limiter 0, g2 | xlim0_xsecond_gate | 5.174 | 0.628 | 0.537 | 0.240 |
-| limiter 90, g2 | xlim90_xsecond_gate | 5.074 | 0.628 | 0.537 | 0.353 |
-| limiter 180, g2 | xlim180_xsecond_gate | 5.074 | 0.628 | 0.537 | 0.353 |
-| limiter 270, g2 | xlim270_xsecond_gate | 5.074 | 0.628 | 0.537 | 0.353 |
+| limiter 0, g1 | xlim0_xfront_gate | 3.174 | 0.633 | 0.383 | 0.000 |
+| limiter 90, g1 | xlim90_xfront_gate | 3.117 | 0.633 | 0.383 | 0.042 |
+| limiter 180, g1 | xlim180_xfront_gate | 3.117 | 0.633 | 0.383 | 0.042 |
+| limiter 270, g1 | xlim270_xfront_gate | 3.117 | 0.633 | 0.383 | 0.042 |
+| limiter 0, g2 | xlim0_xsecond_gate | 3.065 | 0.595 | 0.351 | 0.014 |
+| limiter 90, g2 | xlim90_xsecond_gate | 3.031 | 0.595 | 0.351 | 0.039 |
+| limiter 180, g2 | xlim180_xsecond_gate | 3.031 | 0.595 | 0.351 | 0.039 |
+| limiter 270, g2 | xlim270_xsecond_gate | 3.031 | 0.595 | 0.351 | 0.039 |
 
 ## Largest couplings between signal nets
 
@@ -121,18 +121,18 @@ These are the largest wiring capacitances between two signal nets, summed over e
 
 | Net | Net | Capacitance (fF) |
 |---|---|---|
-| ppf_ref | xppf_m0 | 3.855 |
-| buf_n | xppf_m90 | 3.848 |
-| ppf_ref | xppf_m180 | 3.755 |
-| buf_p | xppf_m270 | 3.700 |
-| buf_n | ppf_ref | 3.002 |
-| buf_p | ppf_ref | 2.392 |
-| p180 | xppf_m270 | 2.385 |
-| p0 | xppf_m90 | 2.377 |
-| p90 | xppf_m180 | 2.366 |
-| p270 | xppf_m0 | 2.360 |
-| xppf_m0 | xppf_m90 | 0.873 |
-| buf_n | buf_p | 0.750 |
-| xppf_m180 | xppf_m270 | 0.715 |
-| xlim90_o2 | xlim90_xsecond_gate | 0.628 |
-| xlim270_o2 | xlim270_xsecond_gate | 0.628 |
+| ppf_ref | xppf_m0 | 3.788 |
+| buf_n | xppf_m90 | 3.782 |
+| ppf_ref | xppf_m180 | 3.689 |
+| buf_p | xppf_m270 | 3.673 |
+| buf_n | ppf_ref | 2.992 |
+| buf_p | ppf_ref | 2.646 |
+| p180 | xppf_m270 | 2.116 |
+| p0 | xppf_m90 | 2.107 |
+| p90 | xppf_m180 | 2.097 |
+| p270 | xppf_m0 | 2.091 |
+| buf_n | buf_p | 0.742 |
+| xppf_m0 | xppf_m90 | 0.735 |
+| xlim90_d | xlim90_xfront_gate | 0.633 |
+| xlim270_d | xlim270_xfront_gate | 0.633 |
+| xlim180_d | xlim180_xfront_gate | 0.633 |

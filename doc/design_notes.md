@@ -67,6 +67,47 @@ The second MIM had to grow because inverter 2, driving the third MIM in series w
 
 The goal is missed at both slow corners. These figures are higher than the 6.17 and 7.27 degrees before the attempts, although the buffer change cut the sigma at ss_hot by a quarter sample for sample. The bias change removed three devices and added one, so every later device takes another draw for the same seed, and the record is a new set of samples. The CI run of commit 4b69fca reads a sigma of 0.94 degree at tt (mean -0.39) against 0.68 before, from the same new draws, and the specification's row is still met there (-3.22 to 2.44 degrees). The spread between records shows how loose a 30-sample sigma is here: the first 14 samples of the record before the attempts gave 2.32 degrees at ss_cold against 1.84 for all 30. The withdrawal of attempt 3 compared unpaired records of this kind, and against this record the AC-coupled inverter 3 looks better at ss_hot (4.90 and 5.74 against 8.27 degrees) and no worse at ss_cold (6.68 and 7.42 against 7.27). It should be judged again with samples paired by device. The case stays open in signoff/pending. The next steps are that paired comparison and bringing the drawn chain's delay at ss_cold back toward the schematic's, which would lower both the mean and the sigma there.
 
+## Redrawn core and the o2 interface
+
+A draw of 30 samples on the design above, run once on the extracted core and once on its schematic, put the drawn core 1.8 times worse in sigma at ss_hot. The core was therefore redrawn for less wiring, the filter re-centred on its extraction, and the o2 interface sized again. doc/core_wiring.md (`make core-wiring`) lists every core net's extracted wiring beside its budget, and was made for the drawing before the change (commit 3b29e5f) and for this one.
+
+**Floorplan.** The limiter is narrowed to one column of 15.0 um pitch (it was 23.4 um): the input MIM on top with its plate on the filter output, inverter 1, the second MIM between the rails with its plate on d, then inverters 2 to 5, with the gate-side bias resistors on the left and the output-side ones on the right. The four limiters stay identical instances in one orientation, and each filter output now runs 12.4 um across to its limiter instead of about 27.6 um. The filter keeps its 5.0 um slices in the order 0, 90, 270, 180. A 2x2 ring of slices was not drawn, because with tall stacked slices the link that goes down to the next slice runs the length of the resistors, so its links are not equal either. The drawing reads every limiter size, and the filter's nets, unit counts and unit size, from the schematics.
+
+| Extracted wiring to ground (fF) | Budget | Before the redraw | Redrawn |
+|---|---|---|---|
+| Filter middle node | 9 | 10.8 to 11.2 | 10.1 to 10.5 |
+| Filter output with its route | 6 | 8.4 to 8.9 | 9.4 to 9.9, of which 2.6 is the input MIM's plate |
+| g1 | 3 | 4.9 to 5.0 | 3.1 to 3.2 |
+| d | 3 | 3.9 | 7.3, of which 2.7 is the second MIM's plate |
+| g2 | 3 | 5.1 to 5.2 | 3.0 to 3.1 |
+| o2 | 3 | 5.2 | 5.7 |
+| o3 | 3 | 3.5 | 4.2 |
+| o4 | 3 | 4.2 | 4.2 |
+
+buf_p and buf_n now agree within 0.04 fF (0.48 before), the four outputs within 0.03 fF, and the parallel wiring within 0.12 fF on the stage-1 legs and 0.03 fF on the stage-2 legs. Most budgets are missed. The gate nodes came down, but a MIM's met3 plate on its driving side puts 2.6 to 2.7 fF on that node, which alone nearly fills a 3 fF budget. o2, o3 and o4 carry mostly the inverter rows' own drain straps and the next gate's poly, and inverter 3 grew to 1.5 units (below), so they would need another transistor construction rather than another placement. The middle node runs about two resistor lengths between the stage-1 and stage-2 columns of a stacked slice, so 9 fF needs another slice arrangement, for example the resistors side by side with alternate slices flipped. An earlier version of the redraw had each gate's bias resistor beside its own output's, which read 2.9 and 3.0 fF on g1 and g2 but 1.1 and 1.2 fF from each gate to its own drain, where the inverter's gain multiplies it. The resistors were split to the two sides, which halves that coupling (0.60 to 0.63 fF) and lowers each gate's total wiring.
+
+**Coupling ratios.** The limiter's block bench now loads the undriven copy with the worst drawn gate wiring from the record (to ground, to the inverter's own output and beside the MIM) and 0.5 fF on gate 2 for the power-down park device. With that load the committed MIMs gave 3.83 and 3.39 at ff_cold, so both grew: the input MIM to 9.0 um square (168 fF) and the second to 6.6 by 12.6 um (173 fF, narrow to fit between the limiter's rails). limiter_drive (schematic limiter with the drawn gate wiring, `signoff sim benches/blocks/core.toml limiter_drive`) now reads 4.18 and 4.50 at ff_cold, 5.19 and 5.41 at tt, 6.70 and 6.80 at ss_cold and 6.27 and 6.37 at ss_hot.
+
+**Re-centring.** Wiring in parallel with the filter's MIMs was 3.74 to 3.86 fF a stage-1 leg and 2.14 to 2.17 fF a stage-2 leg, 6.6 percent of either. The unit MIM went from 1.875 to 1.81 um, so that the MIMs and that wiring together give the designed 57.8 and 33.0 fF again (54.1 + 3.7 and 30.9 + 2.1 fF extracted). The shunt wiring to ground was left out of the re-centring, because equal shunt on the four nodes of a stage only scales the amplitude, and re-centring for it would lift the imbalance at ff_cold. The schematic alone now carries 6.6 percent less filter capacitance than the drawing, so the filter's schematic runs are centred a little high.
+
+**o2 interface.** Inverter 3 went from one unit to 1.5 units, the size of inverter 2. The trip-point sigma of one inverter falls from 4.79 to 4.14 mV at ss_cold and from 4.54 to 3.92 mV at ss_hot, while inverter 2 (1.5 units) stays at 4.14 mV (600 self-biased inverters a size, schematic). The plan's rule, inverter 3's gate capacitance at C_rest / (1 + 2 r), asked for inverter 3 smaller than one unit here (r = 0.75, C_rest = 9 fF), and one unit smaller did not help: paired with the committed limiter on the schematic (30 samples, 3 fF of scratch wiring on each inner node), 0.5 units read 1.02 times the sigma at ss_cold and 1.36 times at ss_hot. The rule takes o2 as the only slow node, but at the slow corners inverter 3 does not clip at f0 (its gain into o3 is 1.5 to 4.0 for 0.5 to 2 units), so a larger inverter 3 also sharpens o3. Sized as inverter 2 the paired sigma ratio was 0.957 at ss_cold and 0.980 at ss_hot, and the mean at ss_cold fell from 0.51 to 0.06 degree, for 0.22 mA more at tt. Inverter 2 at 2 units with a 10.2 um MIM read 0.91 and 0.94 but costs 0.34 mA, over the 0.3 mA allowed. With inverters 2 and 3 free of mismatch the schematic still read a sigma of 1.26 degrees at ss_cold, so the o2 interface alone can't bring the sigma there to the 1.0 degree that the goal needs; inverters 4 and 5 carry about 0.94 degree of it.
+
+The AC-coupled inverter 3 was judged again on paired draws, its added MIM and resistors in a subcircuit after the last limiter so that every other device keeps its draw (schematic, 30 samples). With a 7 um MIM it read 0.96 times the committed sigma at ss_cold and 0.87 times at ss_hot, and with an 8.6 um MIM, inverter 3 at 1.5 units and the second MIM at 8.6 um 0.93 and 0.81 times. Its mean at ss_cold rose to 0.57 to 0.81 degree, so mean + 3 sigma there read 5.19 to 5.58 degrees against 4.82 for the DC-coupled inverter 3 at 1.5 units. It also adds a node for the power-down mode to park (findings S3 and S4 of the design review). The DC-coupled inverter 3 at 1.5 units is kept.
+
+**Nominal targets.** Whole IP at code 8 and mid tune on the extracted core (function bench) and the core's edge bench on the extracted core (`signoff sim benches/blocks/core_drawn.toml core_edges`), each one run:
+
+| Figure | Target | Before (commit 3b29e5f) | Redrawn and re-centred, committed limiter | Final |
+|---|---|---|---|---|
+| Filter output a phase at ss_hot (mV) | at least 60 | 55.15 | 54.51 | 54.48 |
+| Imbalance at the limiter inputs at ss_hot (dB) | at most 0.25 | 0.461 | 0.274 | 0.276 |
+| Phase error at ss_hot (deg) | | 1.039 | 0.382 | 0.223 |
+| Chain delay at ss_cold, core_edges (ps) | at most 310 | 365.2 to 366.5 | 366.3 to 367.1 | 368.1 to 368.7 |
+| Imbalance at the limiter inputs at ss_cold, core_edges (dB) | | 0.274 | 0.115 | 0.119 |
+
+The re-centring brought the imbalance at ss_hot from 0.46 to 0.28 dB and the phase error there from 1.04 to 0.22 degree, but all three targets are missed. The filter output did not rise, because the input MIM's plate moved onto it and the output route shrank by less than the plate added. The chain's delay at ss_cold did not fall, because d gained the second MIM's plate and inverter 3 grew, while only the gates lost wiring. The next levers are a slice arrangement that shortens the middle nodes and outputs, and inverter rows drawn for less drain wiring.
+
+**Settling at ss_cold.** One 60 ns run at ss_cold of the whole IP at code 8 and mid tune (scratch deck from the function bench, phase error of each cycle fitted from 12, 15 and 20 ns) gave time constants of 6.3 to 6.5 ns on the drawing before the change, 6.4 to 6.6 ns on the redrawn core with the committed limiter and 6.1 to 6.3 ns on the final design, so the redraw leaves the 7 ns settling as it was (finding R17 of the design review). The settled phase error fell from 0.94 to 0.06 degree, but the step at 15 ns grew from -0.92 to -1.97 degrees, so over the function bench's window (26 to 34 ns) the error still sits about 0.1 to 0.3 degree below its settled value, against 0.05 to 0.15 degree before. The function bench's figures at ss_cold therefore read a little low against the settled error.
+
 ## Error model against the transistors
 
 The model (helquad/model.py) solves the loaded filter at f0 to 5 f0 from the netlist that the run simulates, with the buffer as a Norton source, and takes each limiter's decision from its input waveform, its delay against amplitude and the weights of the harmonics at its decision. The model bench (benches/model.py) measures every parameter at the corner and then runs the whole IP at codes 0, 8 and 15 at mid tune. The figures below are from `signoff sim signoff/helquad.toml model` at each corner, run on 2026-12-24 with the core extracted; they are model figures beside transistor figures.
