@@ -23,8 +23,17 @@ Inverter 3 was AC-coupled through its own 7 um MIM (102 fF) and self-biased thro
 
 The mean at ss_cold rose from 0.65 to about 2 degrees. The nominal phase error there went from 1.02 to 1.66 degrees (function bench), because the drawn chain's delay at ss_cold grew from 365 to 378 ps against a period of 409 ps, where the chain turns the drawn filter's imbalance into phase steeply (design notes, section Mismatch at the slow corners). The quadrature bench's worst error in band rose from 1.40 to 1.78 degrees. The extra stage would also have needed its park device on the other rail in the power-down mode, and would have hidden the mode's planned fault (findings S3 and S4 of the design review). The attempt was withdrawn and the limiter is as before.
 
+## Attempt 4: redrawn core, re-centred filter and inverter 3 at 1.5 units
+
+The core was redrawn for less wiring and re-centred on its extraction, and the o2 interface was sized again (design notes, section Redrawn core and the o2 interface). The limiter is one column at a 15 um pitch with each coupling MIM's plate on its driving side, both coupling MIMs grew (168 and 173 fF) to keep their ratios at 4 with the drawn gate wiring, the filter unit went from 1.875 to 1.81 um for the wiring in parallel with it, and inverter 3 went from one unit to 1.5 units. The limiter's gates now carry 3.0 to 3.2 fF of wiring to ground against 4.9 to 5.2 before, and the imbalance at ss_hot fell from 0.46 to 0.28 dB. Before the drawing, inverter 3 at 1.5 units was compared with the committed limiter on the schematic with the same draws for every device (30 samples, 3 fF of scratch wiring on each inner node): the sigma ratio was 0.957 at ss_cold and 0.980 at ss_hot, and the mean at ss_cold fell from 0.51 to 0.06 degree. The 30-sample record on the extracted core (`make mismatch-slow`, 2026-12-24 22:06 UTC, on the design committed as 2540164, doc/mismatch_slow.md) gives:
+
+| Corner | Mean (deg) | Sigma (deg) | Mean - 3 sigma | Mean + 3 sigma |
+|---|---|---|---|---|
+| ss_cold | -0.84 | 1.90 | -6.53 | 4.84 |
+| ss_hot | -0.40 | 1.74 | -5.61 | 4.80 |
+
+Against the record before this attempt (sigma 2.26 and 2.48), the sigma fell by 16 and 30 percent. The extracted core's devices come in another order, so these samples are not paired with that record, and a 30-sample sigma is uncertain by about 13 percent. The goal is still missed, now on the negative side. The nominal phase error at ss_cold is -0.06 degree (function bench, one run), so the mean of -0.84 degree is mostly the samples' own spread (its standard error is 0.35 degree). The nominal targets of the drawing are missed as well (filter output 54.5 mV at ss_hot against 60, chain delay 368 ps at ss_cold against 310), and with inverters 2 and 3 free of mismatch the schematic still reads a sigma of 1.26 degrees at ss_cold, so the next attempt has to take the rest of the chain (inverters 4 and 5, about 0.94 degree at ss_cold) and the limiter's drain wiring, within the 0.05 mA of supply current left.
+
 ## State
 
-The design keeps attempt 2's buffer with the committed limiter. Its 30-sample record on the extracted core (`make mismatch-slow`, 2026-12-24, doc/mismatch_slow.md) gives a mean -/+ 3 sigma of -6.28 to 7.27 degrees at ss_cold (mean 0.50, sigma 2.26) and -6.62 to 8.27 degrees at ss_hot (mean 0.83, sigma 2.48), so the goal is missed at both corners after three attempts. The best figures recorded are 6.17 degrees at ss_cold (before the attempts) and 4.90 degrees at ss_hot (attempt 3 with the 8.2 um second MIM).
-
-The record was taken after the VCO tail's cascode-gate branch lost three devices and gained one, so every later device takes another draw for the same seed and the samples are new. The buffer's effect was measured paired, sample by sample, but the comparison that withdrew attempt 3 was not, and a 30-sample sigma moved by up to a quarter between records of one design here. Against this record attempt 3 looks better at ss_hot and no worse at ss_cold, so it should be judged again with paired samples (the same netlist order for both limiters) before the next change. The goal stays in signoff/pending with these figures.
+The design keeps attempt 4. Its record on the extracted core gives a mean -/+ 3 sigma of -6.53 to 4.84 degrees at ss_cold and -5.61 to 4.80 degrees at ss_hot, so the goal is missed at both corners after four attempts. The best figures recorded are 6.17 degrees at ss_cold (before the attempts) and 4.90 degrees at ss_hot (attempt 3, withdrawn); of the design as it stands, 6.53 and 5.61 degrees. The AC-coupled inverter 3 of attempt 3 was judged again with paired samples on the schematic (design notes): it lowered the sigma by 4 to 19 percent but raised the mean at ss_cold, so mean + 3 sigma there read 5.19 to 5.58 degrees against 4.82 for inverter 3 at 1.5 units, and it was not taken. The goal stays in signoff/pending with these figures.
