@@ -2,7 +2,7 @@
 
 # Core wiring
 
-This record lists the wiring capacitance of the drawn helquad_core (the filter and the four limiters) as Magic extracts it, with capacitance only, beside the project's first-cut wiring budgets. `make layout` drew the core and `signoff extract signoff/helquad_core.toml` extracted it into build/extracted/helquad_core.spice on 2026-12-24 22:03 UTC, at commit 45f0824, with uncommitted changes in the tree. To renew it, run `make core-wiring` from the project root.
+This record lists the wiring capacitance of the drawn helquad_core (the filter and the four limiters) as Magic extracts it, with capacitance only, beside the project's first-cut wiring budgets. `make layout` drew the core and `signoff extract signoff/helquad_core.toml` extracted it into build/extracted/helquad_core.spice on 2026-12-24 22:25 UTC, at commit 2adc9c3, with a clean tree. To renew it, run `make core-wiring` from the project root.
 
 The netlist holds 208 wiring capacitors, 397.023 fF in all. Wiring to ground is wiring to vss and vdd, which are both AC ground. Wiring to signal nets is every other wiring capacitor on the net, and the total is the sum of the two, so a capacitor between two signal nets counts on both. The bottom-plate column is an estimate of each MIM's met3 plate to substrate from the plate's geometry (12.37 aF/um2 and 40.99 aF/um of edge on a plate 0.28 um wider and longer than the MIM). It is already inside the extracted wiring to ground, and is shown to say how much of that wiring the plates make.
 
