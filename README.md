@@ -44,7 +44,7 @@ The table is the specification table of `signoff run signoff/helquad.toml` as .c
 
 signoff/helquad_core.toml judges the drawn core alone. In the same run it ended SIGNOFF PASS: zero DRC errors (KLayout deck and Magic), an LVS match, extraction, the planted layout fault caught by LVS, and the core-alone phase error at most 1.32 degrees (ss_hot) against the specification's 3, driven through 300 ohm a side with 30 fF on each output.
 
-Outside CI, doc/crossings.md records the shortest bench of each block at the crossings of process, supply, temperature and passives that the four corners leave out, and doc/mismatch_slow.md records 30 mismatch samples at ss_cold and at ss_hot. The specification's mismatch row is judged at tt, and the project holds the same limits at the slow corners as its own goal. On the extracted core the goal is missed at both, with mean -/+ 3 sigma from -6.28 to 7.27 degrees at ss_cold and from -6.62 to 8.27 degrees at ss_hot, which stands in signoff/pending. doc/mismatch_split.md splits the spread by block and by limiter stage, and doc/attempts/mismatch_slow.md records the attempts.
+Outside CI, doc/crossings.md records the shortest bench of each block at the crossings of process, supply, temperature and passives that the four corners leave out, and doc/mismatch_slow.md records 30 mismatch samples at ss_cold and at ss_hot. The specification's mismatch row is judged at tt, and the project holds the same limits at the slow corners as its own goal. On the extracted core the goal is missed at both, with mean -/+ 3 sigma from -6.53 to 4.84 degrees at ss_cold and from -5.61 to 4.80 degrees at ss_hot (`make mismatch-slow` on commit 2540164's design, 2026-12-24), which stands in signoff/pending. doc/mismatch_split.md splits the spread by block and by limiter stage, and doc/attempts/mismatch_slow.md records the attempts.
 
 ## Ports
 

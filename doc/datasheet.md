@@ -100,8 +100,8 @@ Mismatch is sampled at tt in CI, where the specification judges it, and at the s
 | Corner | Mean (deg) | Sigma (deg) | Mean - 3 sigma (deg) | Mean + 3 sigma (deg) | Run |
 |---|---|---|---|---|---|
 | tt | -0.39 | 0.94 | -3.22 | 2.44 | .ci/run of commit 4b69fca |
-| ss_cold | 0.50 | 2.26 | -6.28 | 7.27 | `make mismatch-slow`, doc/mismatch_slow.md |
-| ss_hot | 0.83 | 2.48 | -6.62 | 8.27 | `make mismatch-slow`, doc/mismatch_slow.md |
+| ss_cold | -0.84 | 1.90 | -6.53 | 4.84 | `make mismatch-slow`, doc/mismatch_slow.md |
+| ss_hot | -0.40 | 1.74 | -5.61 | 4.80 | `make mismatch-slow`, doc/mismatch_slow.md |
 
 The slow corners miss the 5 degrees that the project holds there as its own goal (see Open items). The limiter chains give the whole spread at every corner (doc/mismatch_split.md).
 
