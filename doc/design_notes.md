@@ -106,6 +106,8 @@ The AC-coupled inverter 3 was judged again on paired draws, its added MIM and re
 
 The re-centring brought the imbalance at ss_hot from 0.46 to 0.28 dB and the phase error there from 1.04 to 0.22 degree, but all three targets are missed. The filter output did not rise, because the input MIM's plate moved onto it and the output route shrank by less than the plate added. The chain's delay at ss_cold did not fall, because d gained the second MIM's plate and inverter 3 grew, while only the gates lost wiring. The next levers are a slice arrangement that shortens the middle nodes and outputs, and inverter rows drawn for less drain wiring.
 
+**Whole IP.** In the CI run of commit f95c2fa (.ci/run in a fresh clone) the worst phase error at 2.400, 2.442 and 2.4835 GHz fell from 1.32 to 0.48 degree and the worst imbalance from 0.60 dB (ss_hot) to 0.42 dB (now at ff_cold, where it was 0.20 dB). The re-centring for the parallel wiring moves the stagger toward the low-capacitance corner, so ff_cold gains imbalance while ss_hot loses it, as the review expected in a smaller measure than a re-centring for the shunt would give. The supply current at tt rose from 10.19 to 10.44 mA, within the 0.3 mA that the o2 interface was allowed.
+
 **Mismatch.** The 30-sample record on the extracted core (`make mismatch-slow`, 2026-12-24 22:06 UTC, doc/mismatch_slow.md) reads a mean -/+ 3 sigma of -6.53 to 4.84 degrees at ss_cold (mean -0.84, sigma 1.90) and -5.61 to 4.80 degrees at ss_hot (mean -0.40, sigma 1.74), against sigmas of 2.26 and 2.48 before. The goal is still missed at both corners, and the case stays open in signoff/pending (attempt 4 in doc/attempts/mismatch_slow.md).
 
 **Settling at ss_cold.** One 60 ns run at ss_cold of the whole IP at code 8 and mid tune (scratch deck from the function bench, phase error of each cycle fitted from 12, 15 and 20 ns) gave time constants of 6.3 to 6.5 ns on the drawing before the change, 6.4 to 6.6 ns on the redrawn core with the committed limiter and 6.1 to 6.3 ns on the final design, so the redraw leaves the 7 ns settling as it was (finding R17 of the design review). The settled phase error fell from 0.94 to 0.06 degree, but the step at 15 ns grew from -0.92 to -1.97 degrees, so over the function bench's window (26 to 34 ns) the error still sits about 0.1 to 0.3 degree below its settled value, against 0.05 to 0.15 degree before. The function bench's figures at ss_cold therefore read a little low against the settled error.
