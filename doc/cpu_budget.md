@@ -20,7 +20,7 @@ The table was measured in the CI run of commit 8f9d05e on 2026-12-24 (`.ci/run` 
 
 The planted faults (66 s for the two of helquad), DRC, LVS, extraction and the project's tests are not in the table and take about two minutes together. The times stamped in the run folders add up to about 119 minutes, which matches the 121.5 CPU-minutes measured, inside the 150 CPU-minutes that CI keeps to. On 2 cores the same work comes to about 61 minutes, inside the 120 minutes that CI must stay within there. The longest single run, powerup at one corner (under 5 minutes), sets no limit on 2 cores.
 
-The same design ran 15.1 minutes of wall time and 92.9 CPU-minutes in the CI run of commit f95c2fa on another machine of the same kind (8 cores), with every bench about a quarter faster (mismatch 35 to 51 s a sample, tuning 283 to 356 s, model 219 to 246 s a corner). The two runs gave the same specification table, so the difference is the machine, and the budget is judged on the slower run. Against the run of commit 4b69fca (16.0 minutes, 101.5 CPU-minutes) the redrawn core adds no bench and no run.
+The same design ran 15.1 minutes of wall time and 92.9 CPU-minutes in the CI run of commit f95c2fa on another machine of the same kind (8 cores), with every bench about a quarter faster (mismatch 35 to 51 s a sample, tuning 283 to 356 s, model 219 to 246 s a corner). The two runs gave the same specification table, so the difference is the machine. The CI run of commit 29220ca (the same design, with this table's plots and text) on the same machine as the table's run took 21.8 minutes of wall time and 141 CPU-minutes, with every bench 15 to 25 percent slower than in the table and the same specification table. The same work thus took 93 to 141 CPU-minutes on machines of this kind, so the budget of 150 CPU-minutes has less than 10 percent to spare on a slow machine, and a new bench must be paid for by a shorter one. On 2 cores the slowest run would come to about 71 minutes, still inside the 120 minutes that CI must stay within there. Against the run of commit 4b69fca (16.0 minutes, 101.5 CPU-minutes) the redrawn core adds no bench and no run.
 
 The quadrature bench took 609 to 829 s a corner while its trim search ran the whole IP. The search now runs the oscillator and buffer, with the buffer driving the filter's schematic, and only the three final runs are the whole IP. Its figures were unchanged at the four corners when the search moved (same codes, tuning voltages within 0.5 mV, phase error within 0.0001 degree).
 
