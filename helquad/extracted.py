@@ -125,28 +125,26 @@ def pair_wiring(path):
     return pairs
 
 
-def ground_wiring(path):
-    """Wiring capacitance of each signal net to vss and vdd, both AC ground, in farads."""
+def _wiring_by_net(path, to_rails):
+    """Wiring capacitance of each signal net, in farads, to the rails or to the other signal nets."""
     totals = {}
     for (first, second), farads in pair_wiring(path).items():
         for net, other in ((first, second), (second, first)):
             if net not in RAILS:
                 totals.setdefault(net, 0.0)
-                if other in RAILS:
+                if (other in RAILS) == to_rails:
                     totals[net] += farads
     return totals
+
+
+def ground_wiring(path):
+    """Wiring capacitance of each signal net to vss and vdd, both AC ground, in farads."""
+    return _wiring_by_net(path, to_rails=True)
 
 
 def signal_wiring(path):
     """Wiring capacitance of each signal net to every other signal net, in farads."""
-    totals = {}
-    for (first, second), farads in pair_wiring(path).items():
-        for net, other in ((first, second), (second, first)):
-            if net not in RAILS:
-                totals.setdefault(net, 0.0)
-                if other not in RAILS:
-                    totals[net] += farads
-    return totals
+    return _wiring_by_net(path, to_rails=False)
 
 
 # Designed capacitors
