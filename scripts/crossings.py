@@ -16,6 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings/crossings.toml"
 SIGNOFF_CONFIG = "signoff/helquad.toml"
+CROSSINGS_CONFIG = "signoff/helquad_crossings.toml"
 LIMITS = "signoff/helquad.limits.toml"
 BLOCK_CONFIGS = "benches/blocks/*.toml"
 DOC = "doc/crossings.md"
@@ -443,6 +444,15 @@ def worst_section(benches, corners, runs, rows, signoff_corners, crossings):
     return table(["Figure", "Row", "Limit", "Worst", "At", "Status"], body)
 
 
+def in_ci(config):
+    """Words on the crossings that a sign-off configuration holds in CI as well."""
+    if not config:
+        return ""
+    benches = ", ".join(bench["name"] for bench in config.get("bench", []))
+    corners = " and ".join(corner["name"] for corner in config.get("corner", []))
+    return f", but for the {benches} bench at {corners}, which {CROSSINGS_CONFIG} holds in CI as well"
+
+
 def write_doc(path, record):
     corners = list(record["crossings"])
     layouts = record["layouts"]
@@ -457,7 +467,7 @@ def write_doc(path, record):
         "",
         "The four sign-off corners of helquad leave out some crossings of process, supply, temperature and "
         "passives that the specification allows. This record holds the shortest bench of each block, run once "
-        "at each of those crossings. These runs are outside CI. " + origin,
+        "at each of those crossings. These runs are outside CI" + in_ci(record["in_ci"]) + ". " + origin,
         "",
         "To renew the record, run `make crossings` from the project root. It runs every bench as "
         f"`signoff sim build/crossings/run_NAME.toml BENCH --corner CROSSING -j 1`, at most {record['jobs']} at "
@@ -520,6 +530,7 @@ def main(argv=None):
         crossings = load_corners(args.config)
         signoff_corners = load_corners(LIMITS)
         signoff = read_toml(SIGNOFF_CONFIG)
+        held_in_ci = read_toml(CROSSINGS_CONFIG)
         block_configs = sorted(ROOT.glob(BLOCK_CONFIGS))
         rows = load_rows([LIMITS, SIGNOFF_CONFIG, args.config] + block_configs)
         date = shell(["date", "-u", "+%Y-%m-%d %H:%M UTC"])
@@ -553,7 +564,7 @@ def main(argv=None):
     not_run = sorted({bench["name"] for other in others for bench in other.get("bench", [])} - set(benches))
 
     # Run every bench at every crossing, longest first
-    order = {"startup": 0, "function": 1}
+    order = {"tuning": 0, "startup": 1, "function": 2}
     runs = [Run(bench, corner) for bench in sorted(benches, key=lambda b: order.get(b, 2)) for corner in crossings]
     print(f"crossings: {len(benches)} benches at {len(crossings)} crossings, {len(runs)} runs, {args.jobs} at once",
           flush=True)
@@ -585,7 +596,7 @@ def main(argv=None):
     record = {"command": command, "date": date, "jobs": args.jobs, "configs": run_paths,
               "crossings": crossings, "signoff_corners": signoff_corners, "benches": benches, "decks": decks,
               "runs": by_bench, "rows": rows, "failures": failures, "not_run": not_run, "total": len(runs),
-              "minutes": minutes, "layouts": views(signoff), "sources": sources}
+              "minutes": minutes, "layouts": views(signoff), "sources": sources, "in_ci": held_in_ci}
     write_doc(args.doc, record)
     print(f"crossings: wrote {args.doc}, {len(failures)} failures", flush=True)
     for failure in failures:

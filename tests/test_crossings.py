@@ -276,7 +276,7 @@ def test_configuration_holds_only_crossings():
     signoff = crossings.load_corners(ROOT / crossings.LIMITS)
     keys = ("process", "vdd", "temp", "res", "cap")
     taken = {tuple(corner.get(key) for key in keys) for corner in signoff.values()}
-    assert len(config) == 8
+    assert len(config) == 11
     assert not set(config) & set(signoff)
     assert not {tuple(corner.get(key) for key in keys) for corner in config.values()} & taken
     assert all(1.62 <= corner["vdd"] <= 1.98 and corner["temp"] in (-40, 125) for corner in config.values())
@@ -287,7 +287,21 @@ def test_configuration_benches_exist():
         config = tomllib.load(handle)
     assert "include" not in config and "library" not in config
     for bench in config["bench"]:
-        assert (ROOT / bench["deck"]).is_file()
+        path = bench.get("deck") or bench["command"].split()[-1]
+        assert (ROOT / path).is_file()
+
+
+def test_crossings_held_in_ci_are_crossings_of_the_record():
+    record = crossings.load_corners(ROOT / crossings.CONFIG)
+    held = crossings.load_corners(ROOT / crossings.CROSSINGS_CONFIG)
+    assert held and all(record[name] == corner for name, corner in held.items())
+
+
+def test_crossings_held_in_ci_are_named_in_the_record():
+    config = {"bench": [{"name": "tuning"}], "corner": [{"name": "ss_lowrc_cold"}, {"name": "ff_highrc_hot_lv"}]}
+    words = crossings.in_ci(config)
+    assert "tuning bench at ss_lowrc_cold and ff_highrc_hot_lv" in words
+    assert crossings.in_ci({}) == ""
 
 
 def test_run_configuration_takes_the_owner_cells():
@@ -307,7 +321,8 @@ def test_every_bench_has_one_owner():
     found = crossings.owners(config["bench"], paths)
     assert set(found) == {bench["name"] for bench in config["bench"]}
     for bench in config["bench"]:
-        assert found[bench["name"]][1]["deck"] == bench["deck"]
+        assert found[bench["name"]][1].get("deck") == bench.get("deck")
+        assert found[bench["name"]][1].get("command") == bench.get("command")
 
 
 def test_bench_without_owner_fails():
