@@ -25,13 +25,15 @@ test: deps
 signoff: layout
 	signoff run signoff/helquad_core.toml
 	signoff run signoff/helquad.toml
+	signoff run signoff/helquad_crossings.toml
 
 clean:
 	rm -rf build
 
 .PHONY: crossings mismatch-slow mismatch-split model-records core-wiring
 
-# Run the shortest bench of each block at the corner crossings, outside CI, into doc/crossings.md
+# Run the shortest bench of each block and the tuning bench at the corner crossings, outside CI,
+# into doc/crossings.md
 crossings: layout
 	$(PYTHON) scripts/crossings.py
 
@@ -63,7 +65,7 @@ layout: deps
 
 # Draw the datasheet's plots into doc/img from signoff run folders, outside CI,
 # for example make plots PLOT_BUILDS="build/plots/sim_quadrature_tt build/plots/sim_model_tt"
-PLOT_BUILDS ?= build/signoff/helquad
+PLOT_BUILDS ?= build/signoff/helquad build/signoff/helquad_crossings
 
 plots: deps plot-deps
 	$(PYTHON) scripts/plots.py $(addprefix --build ,$(PLOT_BUILDS))

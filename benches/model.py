@@ -19,7 +19,6 @@ TABLE = "lin 241 1.8e9 14.4e9"
 TABLE_POINTS = np.linspace(1.8e9, 14.4e9, 241)
 # Limiter delay at the model's mean input amplitude and 1.5 dB either side
 LIMITER_STEPS_DB = (-1.5, 0.0, 1.5)
-LIMITER_RUN = "tran 1p 17.5n 11.5n 1p"
 LIMITER_FROM = 12e-9
 LIMITER_CYCLES = 12
 # Harmonics put on the limiter's input, as a fraction of the fundamental, to measure their weight
@@ -250,7 +249,7 @@ def limiter_decisions(env, cell, frequencies, amplitudes, admittance, transfer):
             commands += [f"alter @vtone{order}[sin] = [ 0 {peak:.6g} {order * frequency:.8g} 0 0 {phase:.3f} ]"
                          for order, (peak, phase) in tones.items()]
             name = f"limiter_{number:02d}.txt"
-            session.send(commands + [LIMITER_RUN, f"wrdata {name} v(source) v(pin) v(out)", "destroy all"])
+            session.send(commands + [limiter_run(frequency), f"wrdata {name} v(source) v(pin) v(out)", "destroy all"])
             waves.append(measure.read_wrdata(env["dir"] / name, ["source", "pin", "out"]))
     finally:
         session.close()
@@ -295,6 +294,12 @@ def limiter_decisions(env, cell, frequencies, amplitudes, admittance, transfer):
                                     for edge in model.EDGES},
                                    ratios, rising, falling, large))
     return found
+
+
+def limiter_run(frequency):
+    """A limiter transient that holds LIMITER_CYCLES whole cycles from LIMITER_FROM, with half a cycle to spare."""
+    stop = LIMITER_FROM + (LIMITER_CYCLES + 0.5) / frequency
+    return f"tran 1p {stop * 1e9:.4f}n 11.5n 1p"
 
 
 # Oscillator and buffer

@@ -8,8 +8,8 @@ xmn_p tank_p tank_n tail tail sky130_fd_pr__nfet_01v8_lvt w=375 l=0.35 nf=75 ad=
 xmn_n tank_n tank_p tail tail sky130_fd_pr__nfet_01v8_lvt w=375 l=0.35 nf=75 ad=55.1 as=55.1 pd=402 ps=402  $ 0.65 V at 1 mA, ss_cold
 
 * cross-coupled PMOS pair
-xmp_p tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=96 ad=69.6 as=71.05 pd=507.8 ps=518.4  $ 0.67 V at 1 mA, ss_cold; 640 um left the tank below 0.5 V at ff, 125 C
-xmp_n tank_n tank_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=96 ad=69.6 as=71.05 pd=507.8 ps=518.4  $ 0.67 V at 1 mA, ss_cold; 640 um left the tank below 0.5 V at ff, 125 C
+xmp_p tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=80 ad=58 as=59.45 pd=423.2 ps=433.8  $ 0.68 V at 1 mA, ss_cold; narrow for tank swing at ff, 125 C
+xmp_n tank_n tank_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=80 ad=58 as=59.45 pd=423.2 ps=433.8  $ 0.68 V at 1 mA, ss_cold; narrow for tank swing at ff, 125 C
 
 * varactor coupling
 xcc_p tank_p gate_p sky130_fd_pr__cap_mim_m3_1 w=23.75 l=23.75  $ 3x varactor maximum
@@ -20,12 +20,12 @@ xrg_p gate_p vss vss sky130_fd_pr__res_high_po w=0.35 l=51  $ 50 kohm, 0.2 % of 
 xrg_n gate_n vss vss sky130_fd_pr__res_high_po w=0.35 l=51  $ 50 kohm, 0.2 % of tank loss
 
 * inversion-mode varactor pair, well on vdd
-xvar_p vtune gate_p vtune vdd sky130_fd_pr__pfet_01v8 w=98 l=0.5 nf=20 ad=14.21 as=15.63 pd=103.8 ps=114.2  $ span 2 LSB at ss_cold
-xvar_n vtune gate_n vtune vdd sky130_fd_pr__pfet_01v8 w=98 l=0.5 nf=20 ad=14.21 as=15.63 pd=103.8 ps=114.2  $ span 2 LSB at ss_cold
+xvar_p vtune gate_p vtune vdd sky130_fd_pr__pfet_01v8 w=98 l=0.5 nf=20 ad=14.21 as=15.63 pd=103.8 ps=114.2  $ span 1.7 LSB at ss_cold
+xvar_n vtune gate_n vtune vdd sky130_fd_pr__pfet_01v8 w=98 l=0.5 nf=20 ad=14.21 as=15.63 pd=103.8 ps=114.2  $ span 1.7 LSB at ss_cold
 
 * fixed tank capacitor, plates reversed for symmetry
-xcf_a tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0  $ code 0 at 2.74 GHz, tt
-xcf_b tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0  $ code 0 at 2.74 GHz, tt
+xcf_a tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0  $ code 0 at 2.73 GHz, tt
+xcf_b tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0  $ code 0 at 2.73 GHz, tt
 
 * estimated wire load of the tank nets
 c_wire_p tank_p vss 15f

@@ -97,6 +97,12 @@ no covering run yet.
        error is wrapped to +/-180 degrees first, so Q leading I reads 180. Only the mismatch figure
        stays signed.
      - tests/test_measure.py (signed errors, Q leading, worst of both orders)
+   * - T1
+     - At the crossings of ss or tt, -40 C and low passives, code 15 at vtune = vdd gave 2.406 to
+       2.439 GHz.
+     - Blocks
+     - Bank unit 7.2 to 8.0 um with switches scaled, PMOS pair 480 to 400 um.
+     - signoff/helquad_crossings.toml
 
 Review of the revision after the first cut
 ------------------------------------------

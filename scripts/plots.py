@@ -32,7 +32,8 @@ PLOTS = ("tuning", "phase", "mismatch", "startup")
 MAX_JOBS = 2
 
 TYPICAL = "tt"
-TUNING_CORNERS = ("tt", "ss_hot", "ff_cold")
+# Typical, and the crossings of least and most tank capacitance, which bound the band
+TUNING_CORNERS = ("tt", "ss_lowrc_cold", "ff_highrc_hot_lv")
 CODES = range(16)
 TUNE_SHARES = (0.0, 0.25, 0.5, 0.75, 1.0)
 MODEL_SPAN_GHZ = (2.30, 2.75)

@@ -41,3 +41,38 @@ def test_rows_come_from_the_limits():
     assert names[0] == "function_typical"
     assert "model_agreement" in names
     assert dict((name, stretch) for name, *_, stretch in rows)["phase_noise"] is True
+
+
+def test_crossings_table_takes_its_own_corners():
+    corners = results_table.read_corners(ROOT / "signoff" / "helquad_crossings.toml")
+    assert "ss_lowrc_cold" in corners and "tt" not in corners
+    rows = [("tuning_low_crossing", "tuning", "Lowest", "at most 2.4", "GHz", False),
+            ("tuning_high_crossing", "tuning", "Highest", "at least 2.4835", "GHz", False)]
+    values = results_table.read_values([CASES / "results_values_crossings.csv"], ["ss_lowrc_cold", "ff_highrc_hot_lv"])
+    lines = results_table.table(rows, values, ["ff_highrc_hot_lv", "ss_lowrc_cold"]).splitlines()
+    assert lines[0].split(" | ")[3:5] == ["ff_highrc_hot_lv", "ss_lowrc_cold"]
+    assert lines[2].split(" | ")[3:5] == ["2.058", "2.371"]
+    assert lines[3].split(" | ")[3:5] == ["2.536", "not run"]
+
+
+def test_crossing_values_at_a_signoff_corner_fail():
+    with pytest.raises(results_table.TableError):
+        results_table.read_values([CASES / "results_values_known.csv"], ["ss_lowrc_cold", "ff_highrc_hot_lv"])
+
+
+def test_configuration_without_corners_fails(tmp_path):
+    path = tmp_path / "none.toml"
+    path.write_text('kind = "models"\n')
+    with pytest.raises(results_table.TableError):
+        results_table.read_corners(path)
+
+
+@pytest.mark.parametrize("text", ["no markers", "<!-- b --> one <!-- b --> two <!-- e -->", "<!-- e --> <!-- b -->"])
+def test_text_without_one_pair_of_markers_fails(text):
+    with pytest.raises(results_table.TableError):
+        results_table.between(text, "<!-- b -->", "<!-- e -->", "body")
+
+
+def test_text_between_markers_is_replaced():
+    text = results_table.between("head <!-- b -->old<!-- e --> tail", "<!-- b -->", "<!-- e -->", "new")
+    assert text == "head <!-- b -->\nnew\n\n<!-- e --> tail"

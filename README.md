@@ -101,13 +101,13 @@ Other targets are:
 |---|---|
 | `make layout` | Draws helquad_core into build/gds/helquad_core.gds (layout/core.py) |
 | `make bench BENCH=tuning CORNER=ss_cold` | One bench at one corner |
-| `make signoff` | The whole sign-off run of signoff/helquad_core.toml and signoff/helquad.toml |
-| `make crossings` | The shortest bench of each block at the corner crossings, outside CI, into doc/crossings.md |
+| `make signoff` | The whole sign-off run of signoff/helquad_core.toml, signoff/helquad.toml and signoff/helquad_crossings.toml |
+| `make crossings` | The shortest bench of each block and the tuning bench at the corner crossings, outside CI, into doc/crossings.md |
 | `make mismatch-slow` | The 30-sample mismatch runs at ss_cold and ss_hot, outside CI, into doc/mismatch_slow.md |
 | `make mismatch-split` | Mismatch samples rerun with one block, and at ss_hot one limiter stage, at a time, outside CI, into doc/mismatch_split.md |
 | `make core-wiring` | Draws and extracts the core, and writes its wiring capacitance per net and beside each MIM, against the wiring budgets, into doc/core_wiring.md |
 | `make model-records` | The error model's sweeps over the band and the RC spread, and 10,000 mismatch draws, outside CI, into doc/model_records.md |
-| `make plots` | The datasheet's plots in doc/img/, from the run folders of a sign-off run (`PLOT_BUILDS`, default build/signoff/helquad) |
+| `make plots` | The datasheet's plots in doc/img/, from the run folders of a sign-off run (`PLOT_BUILDS`, default build/signoff/helquad and build/signoff/helquad_crossings) |
 
 CI (.ci/run) draws the core, runs the tests and then `signoff run` on every configuration in signoff/, and prints signoff/pending. `python3 scripts/render_core.py` renders the drawn core into doc/img/helquad_core.png.
 

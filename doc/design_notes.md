@@ -149,7 +149,9 @@ The model moves from -0.25 to +17.7 degrees at code 8, within 0.83 degree of the
 
 **Tank clipping.** The same small gate drive that closes the stack lets the core devices enter triode once the swing passes about 0.45 V at tt. The tank is voltage limited at 0.69 to 0.73 V with 2.2 to 4.9 % of 3rd harmonic instead of 1.25 %. Through the filter this harmonic costs about 0.6 to 0.95 degree of phase error at tt (quadrature bench), close to its 0.6 degree share. No fix is in yet.
 
-**Tuning range compressed by the larger core.** The large core's capacitance falls as the amplitude falls toward code 15, so the range shrank to 2.286 to 2.617 GHz. The bank unit, the switches, the varactor and its coupling capacitor were scaled by 1.22 and the fixed capacitor was cut from 1.5 to 0.3 pF. The LSB is now 49 fF at tt.
+**Tuning range compressed by the larger core.** The large core's capacitance falls as the amplitude falls toward code 15, so the range shrank to 2.286 to 2.617 GHz. The bank unit, the switches, the varactor and its coupling capacitor were scaled by 1.22 and the fixed capacitor was cut from 1.5 to 0.3 pF.
+
+**Band's bottom at low passives in the cold.** Where low passives met ss or tt transistors at -40 C, code 15 at vtune = vdd gave 2.406 to 2.439 GHz at 1.62 and 1.98 V, so the bottom of the band was out of reach (tuning bench, whole IP with the core extracted). Almost all of the tank's capacitance is MIM, which is least with low passives, and in the cold the pfet_01v8 varactor's threshold is highest, so with vtune no higher than vdd it adds the least. The four sign-off corners pair low passives only with ff transistors, whose larger capacitance hid the miss. The bank's unit MIM went from 7.2 to 8.0 um (108 to 134 fF) and each switch grew with it, to 200 um for the MSB, so the bank's Q holds (32 at tt and 18.6 at ss_hot at code 15, vco_devices bench). The LSB is 60 fF differential at tt. The larger bank lowers code 8, which the startup bench runs, and at ff, 125 C and 1.62 V with high passives the whole IP's tank then settled at 0.497 V, under the 0.5 V that the startup measurement needs. The PMOS pair went from 480 to 400 um, which drops more at the same current, so the tank's common mode sits lower and the tank reaches 0.525 V there. The narrower pair has less capacitance and lifts the band's ends by 24 to 72 MHz, and the tail mirror at ss_cold keeps its Vds (0.144 V, startup bench), because the cascode takes up the larger drop. At ss_lowrc_cold code 15 now reaches 2.384 GHz, and at ff_highrc_hot_lv code 0 gives 2.611 GHz with a least overlap of adjacent codes of 17.5 MHz (tuning bench). The model bench's limiter runs end 12.5 cycles after their window opens, at each case's own frequency, because code 15 at ss_hot (2.14 GHz) no longer fitted a fixed 17.5 ns run. signoff/helquad_crossings.toml holds the tuning rows at those two crossings in CI, and `make crossings` runs the tuning bench at every crossing (doc/crossings.md).
 
 **Off bank node above vdd.** With the bank inverters on vdd an off node peaked at 2.39 V at ff_cold, all of it across the off switch's gate oxide. The inverters now pull up to a divider at 0.7 vdd, which brings the peak to 1.79 V while the node's lowest point (0.80 V at ss_hot) still holds the switch off.
 
