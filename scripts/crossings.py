@@ -138,9 +138,10 @@ def agree(figures, shown, more):
             raise CrossingError(f"{name} reads {figure.text} in the logs, signoff shows {low}..{high}")
 
 
-def read_run(folder, post):
-    """Every figure of one run, from its run.log and, for a bench with a post, post.log."""
-    log = folder / "run.log"
+def read_run(folder, post, command=False):
+    """Every figure of one run, from its run.log (command.log for a command bench) and, for a bench with a
+    post, post.log."""
+    log = folder / ("command.log" if command else "run.log")
     if not log.is_file():
         raise CrossingError(f"{log}: no such file")
     figures = parse_log(log.read_text(errors="replace"), str(log))
@@ -321,7 +322,7 @@ def expected_figures(results):
     return list(dict.fromkeys(name for figures in results for name in figures))
 
 
-def read_outcome(run, folder, post):
+def read_outcome(run, folder, post, command=False):
     """Figures and failures of one finished run."""
     run.view = parse_view(run.output)
     try:
@@ -334,7 +335,7 @@ def read_outcome(run, folder, post):
         return
     try:
         shown, more = parse_summary(body)
-        figures = read_run(folder / "spec" / run.bench / run.corner, post)
+        figures = read_run(folder / "spec" / run.bench / run.corner, post, command)
         agree(figures, shown, more)
     except CrossingError as error:
         run.failures.append(Failure(f"{run.bench} gave no figure at {run.corner}: {error}"))
@@ -520,8 +521,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=MAX_JOBS)
     parser.add_argument("--bench", action="append", help="run only this bench (repeat for more)")
     args = parser.parse_args(argv)
-    if not 1 <= args.jobs <= MAX_JOBS:
-        parser.error(f"--jobs must be 1 to {MAX_JOBS}")
+    if not 1 <= args.jobs <= (os.cpu_count() or 1):
+        parser.error(f"--jobs must be 1 to {os.cpu_count() or 1}")
     os.chdir(ROOT)
 
     # Read the configurations
@@ -565,7 +566,7 @@ def main(argv=None):
 
     # Run every bench at every crossing, longest first
     order = {"tuning": 0, "startup": 1, "function": 2}
-    runs = [Run(bench, corner) for bench in sorted(benches, key=lambda b: order.get(b, 2)) for corner in crossings]
+    runs = [Run(bench, corner) for bench in sorted(benches, key=lambda b: order.get(b, 3)) for corner in crossings]
     print(f"crossings: {len(benches)} benches at {len(crossings)} crossings, {len(runs)} runs, {args.jobs} at once",
           flush=True)
     start = time.monotonic()
@@ -581,7 +582,8 @@ def main(argv=None):
     by_bench = {bench: {} for bench in benches}
     for run in runs:
         by_bench[run.bench][run.corner] = run
-        read_outcome(run, out / "runs" / run.bench / run.corner, "post" in entries[run.bench])
+        read_outcome(run, out / "runs" / run.bench / run.corner, "post" in entries[run.bench],
+                     "command" in entries[run.bench])
     failures = []
     for bench in benches:
         expected = expected_figures([run.figures for run in by_bench[bench].values()])

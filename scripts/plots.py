@@ -32,8 +32,8 @@ PLOTS = ("tuning", "phase", "mismatch", "startup")
 MAX_JOBS = 2
 
 TYPICAL = "tt"
-# Typical, and the crossings of least and most tank capacitance, which bound the band
-TUNING_CORNERS = ("tt", "ss_lowrc_cold", "ff_highrc_hot_lv")
+# Typical, and the runs of CI where code 15 and code 0 sit highest and lowest
+TUNING_CORNERS = ("tt", "ss_lowrc_cold", "ss_hot")
 CODES = range(16)
 TUNE_SHARES = (0.0, 0.25, 0.5, 0.75, 1.0)
 MODEL_SPAN_GHZ = (2.30, 2.75)

@@ -78,6 +78,39 @@ def test_known_run_outcome(tmp_path):
     assert len(run.figures) == 10
 
 
+def command_folder(root, log="crossings_tuning_command.log"):
+    folder = root / "spec" / "tuning" / "ss_lowrc_cold"
+    folder.mkdir(parents=True)
+    if log is not None:
+        (folder / "command.log").write_text(case(log))
+    return folder
+
+
+def test_command_bench_outcome_reads_its_command_log(tmp_path):
+    run = crossings.Run("tuning", "ss_lowrc_cold", status=0, output=case("crossings_tuning.out"))
+    command_folder(tmp_path)
+    crossings.read_outcome(run, tmp_path, post=False, command=True)
+    assert run.failures == []
+    assert run.figures["f_low_ghz"].low == pytest.approx(2.38382)
+    assert run.figures["f_high_ghz"].low == pytest.approx(2.91241)
+    assert run.figures["overlap_min_mhz"].low == pytest.approx(27.65)
+    assert len(run.figures) == 3
+
+
+def test_command_bench_read_as_a_deck_fails(tmp_path):
+    run = crossings.Run("tuning", "ss_lowrc_cold", status=0, output=case("crossings_tuning.out"))
+    command_folder(tmp_path)
+    crossings.read_outcome(run, tmp_path, post=False)
+    assert not run.figures and "no figure" in run.failures[0].text
+
+
+def test_command_bench_without_command_log_fails(tmp_path):
+    run = crossings.Run("tuning", "ss_lowrc_cold", status=0, output=case("crossings_tuning.out"))
+    command_folder(tmp_path, log=None)
+    crossings.read_outcome(run, tmp_path, post=False, command=True)
+    assert not run.figures and "command.log: no such file" in run.failures[0].text
+
+
 @pytest.mark.parametrize("name", ["crossings_garbled.out", "crossings_none.out"])
 def test_garbled_summary_fails(name):
     body = crossings.result_line(case(name), "vco_startup", "ss_cold_nom")

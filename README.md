@@ -18,33 +18,41 @@ helquad is the 2.4 GHz quadrature LO source of a low-power SKY130 radio. A compl
 
 ## Results
 
-The table is the specification table of `signoff run signoff/helquad.toml` as .ci/run ran it in a fresh clone of commit 8f9d05e on 8 cores on 2026-12-24 (the same design as commit f95c2fa, whose run gave the same table), at four corners: tt at 1.8 V and 27 C, ss_cold at 1.62 V and -40 C, ss_hot at 1.62 V and 125 C with high passives, ff_cold at 1.98 V and -40 C with low passives. In every whole-chain bench helquad_core (the filter and the four limiters) is simulated from its extracted layout (capacitance only), and the other blocks from their schematics with estimated wire loads. signoff marks such a mixed netlist "on the schematic". The limiter_loop row opens the loop inside the limiter, so its deck includes the limiter's schematic, and that row is a schematic figure. The model row compares the error model with the whole IP at codes 0, 8 and 15, and the phase-noise row is a Leeson estimate from .noise, a stretch row that gates nothing. The verdict of that run is SIGNOFF PASS, and both planted circuit faults were caught. The last four rows are the project's own: three hold the signed figures to both limits and one holds start-up at fast transistors, 125 C and 1.62 V. doc/datasheet.md gives every row at every corner.
+The table is the specification table of `signoff run signoff/helquad.toml` as .ci/run ran it in a fresh clone of commit 6d40d7e on 8 cores on 2026-12-25, at four corners: tt at 1.8 V and 27 C, ss_cold at 1.62 V and -40 C, ss_hot at 1.62 V and 125 C with high passives, ff_cold at 1.98 V and -40 C with low passives. In every whole-chain bench helquad_core (the filter and the four limiters) is simulated from its extracted layout (capacitance only), and the other blocks from their schematics with estimated wire loads. signoff marks such a mixed netlist "on the schematic". The limiter_loop row opens the loop inside the limiter, so its deck includes the limiter's schematic, and that row is a schematic figure. The model row compares the error model with the whole IP at codes 0, 8 and 15, and the phase-noise row is a Leeson estimate from .noise, a stretch row that gates nothing. The verdict of that run is SIGNOFF PASS, and both planted circuit faults were caught. The last four rows are the project's own: three hold the signed figures to both limits and one holds start-up at fast transistors, 125 C and 1.62 V. doc/datasheet.md gives every row at every corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Quadrature phase error, mid code and mid tune, typical | at most 3 | 0.4477 | deg | tt | 0.4477 | 0.4477 | met on the schematic |
-| Quadrature phase error, mid code and mid tune, every corner | at most 3 | 0.4477 | deg | tt | 0.0522 | 0.4477 | met on the schematic |
-| Lowest frequency, code 15 and tune at its low end | at most 2.4 | 2.3729 | GHz | ff_cold | 2.1885 | 2.3729 | met on the schematic |
-| Highest frequency, code 0 and tune at its high end | at least 2.4835 | 2.6327 | GHz | ss_hot | 2.6327 | 2.8304 | met on the schematic |
-| Least overlap of adjacent codes' tuning ranges | at least 0 | 24.79 | MHz | ss_hot | 24.79 | 32.84 | met on the schematic |
-| Quadrature phase error at 2.400, 2.442 and 2.4835 GHz | at most 3 | 0.4845 | deg | tt | 0.3067 | 0.4845 | met on the schematic |
-| I/Q amplitude imbalance at the limiter inputs | at most 1 | 0.4225 | dB | ff_cold | 0.1591 | 0.4225 | met on the schematic |
-| Peak differential output of each pair, 30 fF on each output | at least 600 | 1726.9 | mV | ss_hot | 1726.9 | 2129.5 | met on the schematic |
-| Signed quadrature phase error, mean -/+ 3 sigma under mismatch | at least -5, at most 5 | -2.822 | deg | tt, 3sigma of 30 samples | -2.822 | 1.4269 | met on the schematic |
-| Time to 90% of final amplitude from a 1 mV imbalance | at most 100 | 3.066 | ns | ss_cold | 3.066 | 3.066 | met on the schematic |
-| Supply ramp to full-swing quadrature outputs, self-biased limiters included | at most 1000 | 136.98 | ns | ss_hot | 126.99 | 136.98 | met on the schematic |
+| Quadrature phase error, mid code and mid tune, typical | at most 3 | 0.4828 | deg | tt | 0.4828 | 0.4828 | met on the schematic |
+| Quadrature phase error, mid code and mid tune, every corner | at most 3 | 0.4828 | deg | tt | 0.0141 | 0.4828 | met on the schematic |
+| Lowest frequency, code 15 and tune at its low end | at most 2.4 | 2.3307 | GHz | ff_cold | 2.1411 | 2.3307 | met on the schematic |
+| Highest frequency, code 0 and tune at its high end | at least 2.4835 | 2.6818 | GHz | ss_hot | 2.6818 | 2.8553 | met on the schematic |
+| Least overlap of adjacent codes' tuning ranges | at least 0 | 18.63 | MHz | ss_hot | 18.63 | 27.05 | met on the schematic |
+| Quadrature phase error at 2.400, 2.442 and 2.4835 GHz | at most 3 | 0.5141 | deg | tt | 0.3017 | 0.5141 | met on the schematic |
+| I/Q amplitude imbalance at the limiter inputs | at most 1 | 0.4223 | dB | ff_cold | 0.1588 | 0.4223 | met on the schematic |
+| Peak differential output of each pair, 30 fF on each output | at least 600 | 1727.5 | mV | ss_hot | 1727.5 | 2130.2 | met on the schematic |
+| Signed quadrature phase error, mean -/+ 3 sigma under mismatch | at least -5, at most 5 | -2.8421 | deg | tt, 3sigma of 30 samples | -2.8421 | 1.3827 | met on the schematic |
+| Time to 90% of final amplitude from a 1 mV imbalance | at most 100 | 3.329 | ns | ss_cold | 3.329 | 3.329 | met on the schematic |
+| Supply ramp to full-swing quadrature outputs, self-biased limiters included | at most 1000 | 138.08 | ns | ss_hot | 127.12 | 138.08 | met on the schematic |
 | Phase margin of the limiter's self-bias feedback loop | at least 45 | 74.732 | deg | ss_cold | 74.732 | 96.922 | met |
-| Supply current while running, 1.8 V and 27 C | at most 12 | 10.444 | mA | tt | 10.444 | 10.444 | met on the schematic |
-| Model phase error against the extracted transistors | at most 0.5 | 0.2112 | deg | ss_cold | 0.0308 | 0.2112 | met on the schematic |
-| Phase noise at 1 MHz offset, Leeson estimate from .noise | at most -112 | -119.98 | dBc/Hz | tt | -119.98 | -119.98 | met on the schematic (stretch) |
-| Signed quadrature phase error, mid code and mid tune | at least -3, at most 3 | -0.4477 | deg | tt | -0.4477 | 0.2232 | met on the schematic |
-| Signed phase error of largest magnitude at 2.400, 2.442 and 2.4835 GHz | at least -3, at most 3 | -0.4845 | deg | tt | -0.4845 | 0.44 | met on the schematic |
-| Signed imbalance of largest magnitude at the limiter inputs | at least -1, at most 1 | 0.4225 | dB | ff_cold | -0.2509 | 0.4225 | met on the schematic |
-| Start-up at fast transistors, 125 C and 1.62 V | at most 100 | 5.404 | ns | ff_cold temp=125 vdd=1.62 | 5.404 | 5.404 | met on the schematic |
+| Supply current while running, 1.8 V and 27 C | at most 12 | 10.426 | mA | tt | 10.426 | 10.426 | met on the schematic |
+| Model phase error against the extracted transistors | at most 0.5 | 0.2237 | deg | ss_cold | 0.0435 | 0.2237 | met on the schematic |
+| Phase noise at 1 MHz offset, Leeson estimate from .noise | at most -112 | -120.22 | dBc/Hz | tt | -120.22 | -120.22 | met on the schematic (stretch) |
+| Signed quadrature phase error, mid code and mid tune | at least -3, at most 3 | -0.4828 | deg | tt | -0.4828 | 0.1951 | met on the schematic |
+| Signed phase error of largest magnitude at 2.400, 2.442 and 2.4835 GHz | at least -3, at most 3 | -0.5141 | deg | tt | -0.5141 | 0.4367 | met on the schematic |
+| Signed imbalance of largest magnitude at the limiter inputs | at least -1, at most 1 | 0.4223 | dB | ff_cold | -0.2508 | 0.4223 | met on the schematic |
+| Start-up at fast transistors, 125 C and 1.62 V | at most 100 | 5.533 | ns | ff_cold temp=125 vdd=1.62 | 5.533 | 5.533 | met on the schematic |
+
+signoff/helquad_crossings.toml holds the same tuning rows at ss_lowrc_cold (ss, 1.62 V, -40 C, res and cap low), where the tank's capacitance is least and code 15 sits highest. In the same run it ended SIGNOFF PASS.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Lowest frequency at the crossings, code 15 and tune at its low end | at most 2.4 | 2.3838 | GHz | ss_lowrc_cold | 2.0966 | 2.3838 | met on the schematic |
+| Highest frequency at the crossings, code 0 and tune at its high end | at least 2.4835 | 2.6112 | GHz | ff_highrc_hot_lv | 2.6112 | 2.9124 | met on the schematic |
+| Least overlap of adjacent codes at the crossings | at least 0 | 17.46 | MHz | ff_highrc_hot_lv | 17.46 | 27.65 | met on the schematic |
 
 signoff/helquad_core.toml judges the drawn core alone. In the same run it ended SIGNOFF PASS: zero DRC errors (KLayout deck and Magic), an LVS match, extraction, the planted layout fault caught by LVS, and the core-alone phase error at most 0.63 degree (ff_cold) against the specification's 3, driven through 300 ohm a side with 30 fF on each output.
 
-Outside CI, doc/crossings.md records the shortest bench of each block at the crossings of process, supply, temperature and passives that the four corners leave out, and doc/mismatch_slow.md records 30 mismatch samples at ss_cold and at ss_hot. The specification's mismatch row is judged at tt, and the project holds the same limits at the slow corners as its own goal. On the extracted core the goal is missed at both, with mean -/+ 3 sigma from -6.53 to 4.84 degrees at ss_cold and from -5.61 to 4.80 degrees at ss_hot (`make mismatch-slow` on commit 2540164's design, 2026-12-24), which stands in signoff/pending. doc/mismatch_split.md splits the spread by block and by limiter stage, and doc/attempts/mismatch_slow.md records the attempts.
+Outside CI, doc/crossings.md records the shortest bench of each block and the tuning bench at the crossings of process, supply, temperature and passives that the four corners leave out, and doc/mismatch_slow.md records 30 mismatch samples at ss_cold and at ss_hot. The specification's mismatch row is judged at tt, and the project holds the same limits at the slow corners as its own goal. On the extracted core the goal is missed at both, with mean -/+ 3 sigma from -6.53 to 4.84 degrees at ss_cold and from -5.61 to 4.80 degrees at ss_hot (`make mismatch-slow` on commit 2540164's design, 2026-12-24), which stands in signoff/pending. doc/mismatch_split.md splits the spread by block and by limiter stage, and doc/attempts/mismatch_slow.md records the attempts.
 
 ## Ports
 
@@ -67,7 +75,7 @@ Each block is one hand-written SPICE subcircuit in cells/. The top level helquad
 | helquad_bias | Self-biased cascode reference for iref, 1:40 wide-swing cascode tail for the VCO (2.0 mA) whose cascode gate has its own 200 uA diode-connected device and 2.5 pF of MIM, 1:60 tail for the buffer (3.0 mA), buffer gate bias, and the quiet node ppf_ref with 3.8 pF of MIM |
 | helquad_coil | 2.0 nH with 3.07 ohm in series (Q = 10 at 2.442 GHz), the only lumped model |
 | helquad_vco | Cross-coupled nfet_01v8_lvt pair in an isolated p-well and pfet_01v8_lvt pair, pfet_01v8 inversion-mode varactor pair AC-coupled to the tank |
-| helquad_capbank | Four binary-weighted bits of unit cap_mim_m3_1 with nfet_01v8 switches, one static inverter a bit biasing the switch nodes |
+| helquad_capbank | Four binary-weighted bits of unit cap_mim_m3_1 (134 fF) with nfet_01v8 switches, one static inverter a bit biasing the switch nodes |
 | helquad_buffer | Degenerated NMOS pair with 360 ohm res_high_po loads, inputs AC-coupled through a capacitive divider |
 | helquad_ppf | Two RC stages of res_high_po (one 1.5 kohm segment a leg, w = 2.85 um) and unit cap_mim_m3_1, poles at 1.85 and 3.23 GHz |
 | helquad_limiter | Five lvt inverters. Inverters 1 and 2 each AC-coupled through their own MIM (153 and 140 fF) and self-biased through 50 kohm of res_high_po |

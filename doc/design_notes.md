@@ -4,20 +4,20 @@ These notes keep each design failure met so far with its cause and its fix, and 
 
 ## Whole IP at tt
 
-The function bench ran the whole IP at tt, 1.8 V and 27 C, at code 8 and vtune = 0.9 V, with the extracted core (`signoff sim signoff/helquad.toml function --corner tt`). It reads the last 10 cycles of a 34 ns run.
+The function bench ran the whole IP at tt, 1.8 V and 27 C, at code 8 and vtune = 0.9 V, with the extracted core, in the CI run of commit 6d40d7e (.ci/run in a fresh clone, 2026-12-25). It reads the last 10 cycles of a 34 ns run.
 
 | Node | Seen | Plan |
 |---|---|---|
-| Tank | 0.777 V peak differential, 3rd harmonic 3.5 % | 0.8 V, 1.25 % |
-| Buffer output | 0.339 V peak differential, 3rd harmonic 3.2 % | 0.35 V, 0.5 % added |
-| Filter output | 49 mV peak a phase | 80 mV |
-| Frequency, code 8 and vtune = vdd/2 | 2.499 GHz | 2.442 GHz |
-| Phase error | -0.64 degree | 1.5 degree budget |
-| VCO tail cascode, least Vds | 0.75 V | Vdsat + 50 mV |
-| VCO tail mirror, least Vds | 0.157 V | Vdsat + 50 mV |
-| Supply current while running | 10.3 mA | 9.7 mA |
+| Tank | 0.785 V peak differential, 3rd harmonic 3.0 % | 0.8 V, 1.25 % |
+| Buffer output | 0.432 V peak differential, 3rd harmonic 2.7 % | 0.35 V, 0.5 % added |
+| Filter output | 64.5 mV peak a phase | 80 mV |
+| Frequency, code 8 and vtune = vdd/2 | 2.478 GHz | 2.442 GHz |
+| Phase error | -0.48 degree | 1.5 degree budget |
+| VCO tail cascode, least Vds | 0.71 V | Vdsat + 50 mV |
+| VCO tail mirror, least Vds | 0.172 V | Vdsat + 50 mV |
+| Supply current while running | 10.4 mA | 9.7 mA |
 
-The buffer adds almost no 3rd harmonic of its own (0.31 % in its block bench). The 3.2 % at its output is the tank's, because the buffer passes the 3rd harmonic nearly as well as the carrier.
+The buffer adds almost no 3rd harmonic of its own (0.31 % in its block bench). The 2.7 % at its output is the tank's, because the buffer passes the 3rd harmonic nearly as well as the carrier.
 
 ## Phase error by term
 
@@ -151,7 +151,7 @@ The model moves from -0.25 to +17.7 degrees at code 8, within 0.83 degree of the
 
 **Tuning range compressed by the larger core.** The large core's capacitance falls as the amplitude falls toward code 15, so the range shrank to 2.286 to 2.617 GHz. The bank unit, the switches, the varactor and its coupling capacitor were scaled by 1.22 and the fixed capacitor was cut from 1.5 to 0.3 pF.
 
-**Band's bottom at low passives in the cold.** Where low passives met ss or tt transistors at -40 C, code 15 at vtune = vdd gave 2.406 to 2.439 GHz at 1.62 and 1.98 V, so the bottom of the band was out of reach (tuning bench, whole IP with the core extracted). Almost all of the tank's capacitance is MIM, which is least with low passives, and in the cold the pfet_01v8 varactor's threshold is highest, so with vtune no higher than vdd it adds the least. The four sign-off corners pair low passives only with ff transistors, whose larger capacitance hid the miss. The bank's unit MIM went from 7.2 to 8.0 um (108 to 134 fF) and each switch grew with it, to 200 um for the MSB, so the bank's Q holds (32 at tt and 18.6 at ss_hot at code 15, vco_devices bench). The LSB is 60 fF differential at tt. The larger bank lowers code 8, which the startup bench runs, and at ff, 125 C and 1.62 V with high passives the whole IP's tank then settled at 0.497 V, under the 0.5 V that the startup measurement needs. The PMOS pair went from 480 to 400 um, which drops more at the same current, so the tank's common mode sits lower and the tank reaches 0.525 V there. The narrower pair has less capacitance and lifts the band's ends by 24 to 72 MHz, and the tail mirror at ss_cold keeps its Vds (0.144 V, startup bench), because the cascode takes up the larger drop. At ss_lowrc_cold code 15 now reaches 2.384 GHz, and at ff_highrc_hot_lv code 0 gives 2.611 GHz with a least overlap of adjacent codes of 17.5 MHz (tuning bench). The model bench's limiter runs end 12.5 cycles after their window opens, at each case's own frequency, because code 15 at ss_hot (2.14 GHz) no longer fitted a fixed 17.5 ns run. signoff/helquad_crossings.toml holds the tuning rows at those two crossings in CI, and `make crossings` runs the tuning bench at every crossing (doc/crossings.md).
+**Band's bottom at low passives in the cold.** Where low passives met ss or tt transistors at -40 C, code 15 at vtune = vdd gave 2.406 to 2.439 GHz at 1.62 and 1.98 V, so the bottom of the band was out of reach (tuning bench, whole IP with the core extracted). Almost all of the tank's capacitance is MIM, which is least with low passives, and in the cold the pfet_01v8 varactor's threshold is highest, so with vtune no higher than vdd it adds the least. The four sign-off corners pair low passives only with ff transistors, whose larger capacitance hid the miss. The bank's unit MIM went from 7.2 to 8.0 um (108 to 134 fF) and each switch grew with it, to 200 um for the MSB, so the bank's Q holds (32 at tt and 18.6 at ss_hot at code 15, vco_devices bench). The LSB is 60 fF differential at tt. The larger bank lowers code 8, which the startup bench runs, and at ff, 125 C and 1.62 V with high passives the whole IP's tank then settled at 0.497 V, under the 0.5 V that the startup measurement needs. The PMOS pair went from 480 to 400 um, which drops more at the same current, so the tank's common mode sits lower and the tank reaches 0.525 V there. The narrower pair has less capacitance and lifts the band's ends by 24 to 72 MHz, and the tail mirror at ss_cold keeps its Vds (0.144 V, startup bench), because the cascode takes up the larger drop. At ss_lowrc_cold code 15 now reaches 2.384 GHz, and at ff_highrc_hot_lv code 0 gives 2.611 GHz with a least overlap of adjacent codes of 17.5 MHz (tuning bench). The model bench's limiter runs end 12.5 cycles after their window opens, at each case's own frequency, because code 15 at ss_hot (2.14 GHz) no longer fitted a fixed 17.5 ns run. signoff/helquad_crossings.toml holds the tuning rows at ss_lowrc_cold in CI, and `make crossings` runs the tuning bench at every crossing (doc/crossings.md).
 
 **Off bank node above vdd.** With the bank inverters on vdd an off node peaked at 2.39 V at ff_cold, all of it across the off switch's gate oxide. The inverters now pull up to a divider at 0.7 vdd, which brings the peak to 1.79 V while the node's lowest point (0.80 V at ss_hot) still holds the switch off.
 
