@@ -18,7 +18,7 @@ helquad is the 2.4 GHz quadrature LO source of a low-power SKY130 radio. A compl
 
 ## Results
 
-The table is the specification table of `signoff run signoff/helquad.toml` as .ci/run ran it in a fresh clone of commit 6d40d7e on 8 cores on 2026-12-25, at four corners: tt at 1.8 V and 27 C, ss_cold at 1.62 V and -40 C, ss_hot at 1.62 V and 125 C with high passives, ff_cold at 1.98 V and -40 C with low passives. In every whole-chain bench helquad_core (the filter and the four limiters) is simulated from its extracted layout (capacitance only), and the other blocks from their schematics with estimated wire loads. signoff marks such a mixed netlist "on the schematic". The limiter_loop row opens the loop inside the limiter, so its deck includes the limiter's schematic, and that row is a schematic figure. The model row compares the error model with the whole IP at codes 0, 8 and 15, and the phase-noise row is a Leeson estimate from .noise, a stretch row that gates nothing. The verdict of that run is SIGNOFF PASS, and both planted circuit faults were caught. The last four rows are the project's own: three hold the signed figures to both limits and one holds start-up at fast transistors, 125 C and 1.62 V. doc/datasheet.md gives every row at every corner.
+The table is the specification table of `signoff run signoff/helquad.toml` as .ci/run ran it in a fresh clone of commit 78d3b9b on 8 cores on 2026-12-25 (the same design as commit 6d40d7e, whose run gave the same table), at four corners: tt at 1.8 V and 27 C, ss_cold at 1.62 V and -40 C, ss_hot at 1.62 V and 125 C with high passives, ff_cold at 1.98 V and -40 C with low passives. In every whole-chain bench helquad_core (the filter and the four limiters) is simulated from its extracted layout (capacitance only), and the other blocks from their schematics with estimated wire loads. signoff marks such a mixed netlist "on the schematic". The limiter_loop row opens the loop inside the limiter, so its deck includes the limiter's schematic, and that row is a schematic figure. The model row compares the error model with the whole IP at codes 0, 8 and 15, and the phase-noise row is a Leeson estimate from .noise, a stretch row that gates nothing. The verdict of that run is SIGNOFF PASS, and both planted circuit faults were caught. The last four rows are the project's own: three hold the signed figures to both limits and one holds start-up at fast transistors, 125 C and 1.62 V. doc/datasheet.md gives every row at every corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -46,9 +46,9 @@ signoff/helquad_crossings.toml holds the same tuning rows at ss_lowrc_cold (ss, 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency at the crossings, code 15 and tune at its low end | at most 2.4 | 2.3838 | GHz | ss_lowrc_cold | 2.0966 | 2.3838 | met on the schematic |
-| Highest frequency at the crossings, code 0 and tune at its high end | at least 2.4835 | 2.6112 | GHz | ff_highrc_hot_lv | 2.6112 | 2.9124 | met on the schematic |
-| Least overlap of adjacent codes at the crossings | at least 0 | 17.46 | MHz | ff_highrc_hot_lv | 17.46 | 27.65 | met on the schematic |
+| Lowest frequency at ss_lowrc_cold, code 15 and tune at its low end | at most 2.4 | 2.3838 | GHz | ss_lowrc_cold | 2.3838 | 2.3838 | met on the schematic |
+| Highest frequency at ss_lowrc_cold, code 0 and tune at its high end | at least 2.4835 | 2.9124 | GHz | ss_lowrc_cold | 2.9124 | 2.9124 | met on the schematic |
+| Least overlap of adjacent codes at ss_lowrc_cold | at least 0 | 27.65 | MHz | ss_lowrc_cold | 27.65 | 27.65 | met on the schematic |
 
 signoff/helquad_core.toml judges the drawn core alone. In the same run it ended SIGNOFF PASS: zero DRC errors (KLayout deck and Magic), an LVS match, extraction, the planted layout fault caught by LVS, and the core-alone phase error at most 0.63 degree (ff_cold) against the specification's 3, driven through 300 ohm a side with 30 fF on each output.
 

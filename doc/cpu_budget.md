@@ -22,6 +22,8 @@ The planted faults (66 s for the two of helquad), DRC, LVS, extraction and the p
 
 The same design ran 15.1 minutes of wall time and 92.9 CPU-minutes in the CI run of commit f95c2fa on another machine of the same kind (8 cores), with every bench about a quarter faster (mismatch 35 to 51 s a sample, tuning 283 to 356 s, model 219 to 246 s a corner). The two runs gave the same specification table, so the difference is the machine. The CI run of commit 29220ca (the same design, with this table's plots and text) on the same machine as the table's run took 21.8 minutes of wall time and 141 CPU-minutes, with every bench 15 to 25 percent slower than in the table and the same specification table. The same work thus took 93 to 141 CPU-minutes on machines of this kind, so the budget of 150 CPU-minutes has less than 10 percent to spare on a slow machine, and a new bench must be paid for by a shorter one. On 2 cores the slowest run would come to about 71 minutes, still inside the 120 minutes that CI must stay within there. Against the run of commit 4b69fca (16.0 minutes, 101.5 CPU-minutes) the redrawn core adds no bench and no run.
 
-The quadrature bench took 609 to 829 s a corner while its trim search ran the whole IP. The search now runs the oscillator and buffer, with the buffer driving the filter's schematic, and only the three final runs are the whole IP. Its figures were unchanged at the four corners when the search moved (same codes, tuning voltages within 0.5 mV, phase error within 0.0001 degree).
+## The crossing configuration
 
-The model bench's share is mostly its three whole-IP transients (about 55 s each) and its 27 limiter transients (about 5 s each). Simulating the 27 limiter cases in one transient took more than 7 minutes, because every limiter's edges held the time step down, so each case is its own short run in one ngspice session.
+signoff/helquad_crossings.toml adds one run of the tuning bench, at ss_lowrc_cold, which is one fifth of the tuning bench's share: about 6 CPU-minutes on the table's machine, so about 127 CPU-minutes in all, and about 148 on the slowest machine above. A second crossing (ff_highrc_hot_lv) would have taken the slowest machine past 150, so it runs in `make crossings` alone.
+
+The CI run of commit 78d3b9b on 2026-12-25 (`.ci/run` in a fresh clone, 8 cores, empty HOME, nothing else running) took 44.3 minutes of wall time and 224 CPU-minutes, on a machine that ran every bench 1.6 to 2.4 times slower than the table's run: function 117 to 121 s a corner, mismatch 84 to 122 s a sample, tuning 626 to 661 s, model 505 to 536 s, and 652 s for the crossing's tuning run, 4.9 percent of the run folders' 220 minutes. The design of commit 9e27127, before the band's bottom was mended, ran its tuning bench in 655 to 699 s a corner on that machine (seven corners at once, scratch runs), so the bench itself costs what it did and the machine sets the difference. On that machine 2 cores would need about 112 minutes, inside the 120 minutes that CI must stay within but not by much, and 8 cores miss the 30-minute aim.

@@ -2,25 +2,15 @@
 
 # Corner crossings
 
-The four sign-off corners of helquad leave out some crossings of process, supply, temperature and passives that the specification allows. This record holds the shortest bench of each block, run once at each of those crossings. These runs are outside CI, but for the tuning bench at ss_lowrc_cold and ff_highrc_hot_lv, which signoff/helquad_crossings.toml holds in CI as well. The benches of signoff/helquad.toml simulate helquad_core from its extracted layout, as that configuration lists it. Every other figure comes from the schematic with estimated wire loads.
+The four sign-off corners of helquad leave out some crossings of process, supply, temperature and passives that the specification allows. This record holds the shortest bench of each block, run once at each of those crossings. These runs are outside CI, but for the tuning bench at ss_lowrc_cold, which signoff/helquad_crossings.toml holds in CI as well. The benches of signoff/helquad.toml simulate helquad_core from its extracted layout, as that configuration lists it. Every other figure comes from the schematic with estimated wire loads.
 
-To renew the record, run `make crossings` from the project root. It runs every bench as `signoff sim build/crossings/run_NAME.toml BENCH --corner CROSSING -j 1`, at most 2 at once. Each run configuration holds the corners of benches/crossings/crossings.toml with the cells, views and bench entry of the configuration that defines the bench (NAME), so a block bench sees the same netlists as in its own configuration.
+To renew the record, run `make crossings` from the project root. It runs every bench as `signoff sim build/crossings/run_NAME.toml BENCH --corner CROSSING -j 1`, at most 7 at once. Each run configuration holds the corners of benches/crossings/crossings.toml with the cells, views and bench entry of the configuration that defines the bench (NAME), so a block bench sees the same netlists as in its own configuration.
 
-The figures below come from `python3 scripts/crossings.py`, run on 2026-12-25 10:33 UTC (110 runs, 111 minutes).
+The figures below come from `python3 scripts/crossings.py --jobs 7`, run on 2026-12-25 13:12 UTC (110 runs, 30 minutes).
 
 ## Failures
 
-- tuning gave no figure at ss_cold_nom: /work/main/build/crossings/runs/tuning/ss_cold_nom/spec/tuning/ss_cold_nom/run.log: no such file
-- tuning gave no figure at ff_hot_lv: /work/main/build/crossings/runs/tuning/ff_hot_lv/spec/tuning/ff_hot_lv/run.log: no such file
-- tuning gave no figure at ss_lowrc_cold: /work/main/build/crossings/runs/tuning/ss_lowrc_cold/spec/tuning/ss_lowrc_cold/run.log: no such file
-- tuning gave no figure at ss_lowrc_cold_hv: /work/main/build/crossings/runs/tuning/ss_lowrc_cold_hv/spec/tuning/ss_lowrc_cold_hv/run.log: no such file
-- tuning gave no figure at tt_lowrc_cold_lv: /work/main/build/crossings/runs/tuning/tt_lowrc_cold_lv/spec/tuning/tt_lowrc_cold_lv/run.log: no such file
-- tuning gave no figure at tt_lowrc_cold_hv: /work/main/build/crossings/runs/tuning/tt_lowrc_cold_hv/spec/tuning/tt_lowrc_cold_hv/run.log: no such file
-- tuning gave no figure at ss_lowrc_hot: /work/main/build/crossings/runs/tuning/ss_lowrc_hot/spec/tuning/ss_lowrc_hot/run.log: no such file
-- tuning gave no figure at ff_highrc_cold_lv: /work/main/build/crossings/runs/tuning/ff_highrc_cold_lv/spec/tuning/ff_highrc_cold_lv/run.log: no such file
-- tuning gave no figure at ff_highrc_cold_hv: /work/main/build/crossings/runs/tuning/ff_highrc_cold_hv/spec/tuning/ff_highrc_cold_hv/run.log: no such file
-- tuning gave no figure at ff_highrc_hot_lv: /work/main/build/crossings/runs/tuning/ff_highrc_hot_lv/spec/tuning/ff_highrc_hot_lv/run.log: no such file
-- tuning gave no figure at ff_highrc_hot_hv: /work/main/build/crossings/runs/tuning/ff_highrc_hot_hv/spec/tuning/ff_highrc_hot_hv/run.log: no such file
+None.
 
 ## Crossings
 
@@ -44,6 +34,9 @@ A figure is held to every row of the limits, the sign-off configuration and the 
 
 | Figure | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|---|
+| tuning.f_low_ghz | tuning_low | at most 2.4 GHz | 2.3838 | ss_lowrc_cold | met |
+| tuning.f_high_ghz | tuning_high | at least 2.4835 GHz | 2.6112 | ff_highrc_hot_lv | met |
+| tuning.overlap_min_mhz | tuning_overlap | at least 0 MHz | 17.46 | ff_highrc_hot_lv | met |
 | startup.settle_ns | startup | at most 100 ns | 3.034 | ss_cold_nom | met |
 | startup.settle_ns | startup_fast_hot | at most 100 ns | 6.807 | ff_highrc_hot_lv | met |
 | limiter_loop.phase_margin_deg | limiter_loop | at least 45 deg | 73.573 | ss_lowrc_cold | met |
@@ -88,7 +81,7 @@ Deck benches/blocks/bias_tails.sp, from benches/blocks/buffer.toml. Netlists: Sc
 | bias_vco_tail_min_v | 0.2503 | 0.34566 | 0.24974 | 0.25185 | 0.24305 | 0.24505 | 0.35873 | 0.23727 | 0.23902 | 0.34613 | 0.34826 |  |
 | bias_ppf_ref_ohm | 17.113 | 17.12 | 19.367 | 19.37 | 19.371 | 19.373 | 19.368 | 15.242 | 15.244 | 15.243 | 15.244 |  |
 
-Wall time of each run in seconds, in column order: 2, 2, 2, 3, 3, 3, 2, 2, 3, 2, 2.
+Wall time of each run in seconds, in column order: 2, 2, 2, 3, 3, 3, 2, 2, 3, 1, 2.
 
 ### buffer_tone
 
@@ -145,7 +138,7 @@ Deck benches/blocks/buffer_tone.sp, from benches/blocks/buffer.toml. Netlists: S
 | buf_vg_v | 1.2213 | 1.0642 | 1.1945 | 1.2048 | 1.107 | 1.1157 | 1.2134 | 1.081 | 1.0897 | 1.0915 | 1.1014 |  |
 | buf_ppf_ref_v | 1.1857 | 1.1356 | 1.2488 | 1.6072 | 1.2445 | 1.6029 | 1.2149 | 1.1151 | 1.4732 | 1.0696 | 1.4279 |  |
 
-Wall time of each run in seconds, in column order: 2, 2, 2, 3, 2, 2, 2, 3, 3, 2, 2.
+Wall time of each run in seconds, in column order: 2, 2, 2, 2, 2, 2, 2, 3, 2, 2, 2.
 
 ### vco_startup
 
@@ -173,7 +166,7 @@ Deck benches/blocks/vco_startup.sp, from benches/blocks/vco.toml. Netlists: Sche
 | tank_top_over_vdd_v | -0.086815 | -0.040025 | -0.074693 | -0.071439 | -0.049797 | -0.047821 | -0.062398 | -0.047119 | -0.044196 | -0.048415 | -0.047455 |  |
 | start_ns | 3.5699 | 6.28 | 3.4628 | 3.1161 | 3.4884 | 3.4935 | 5.2078 | 3.7419 | 3.7485 | 6.8697 | 6.907 |  |
 
-Wall time of each run in seconds, in column order: 7, 7, 7, 6, 6, 5, 6, 5, 6, 5, 5.
+Wall time of each run in seconds, in column order: 7, 7, 7, 8, 9, 7, 7, 7, 6, 6, 7.
 
 ### core_quad
 
@@ -198,7 +191,7 @@ Deck benches/blocks/core_quad.sp, from benches/blocks/core.toml. Netlists: Schem
 | swing_min_mv | 1823 | 1766.4 | 1820.3 | 2168 | 1816.2 | 2166.8 | 1792.2 | 1813.6 | 2151.8 | 1767.1 | 2127.9 |  |
 | limiter_ma | 0.62395 | 1.2287 | 0.62503 | 1.1309 | 0.77017 | 1.366 | 0.84406 | 0.95276 | 1.6917 | 1.2275 | 1.9405 |  |
 
-Wall time of each run in seconds, in column order: 8, 8, 8, 8, 8, 8, 8, 8, 8, 12, 12.
+Wall time of each run in seconds, in column order: 10, 11, 10, 10, 10, 10, 10, 11, 12, 11, 10.
 
 ### limiter_drive
 
@@ -260,7 +253,7 @@ Deck benches/blocks/limiter_drive.sp, from benches/blocks/core.toml. Netlists: S
 | limiter_ma | 0.61436 | 1.2394 | 0.61457 | 1.1389 | 0.76779 | 1.3795 | 0.84574 | 0.95809 | 1.7105 | 1.2388 | 1.9625 |  |
 | idle_ma | 0.42983 | 1.5671 | 0.42983 | 1.4164 | 0.73883 | 1.9689 | 0.84627 | 1.1687 | 2.6646 | 1.5671 | 2.8127 |  |
 
-Wall time of each run in seconds, in column order: 20, 19, 22, 20, 22, 20, 19, 19, 20, 20, 19.
+Wall time of each run in seconds, in column order: 21, 21, 20, 22, 22, 21, 21, 22, 21, 20, 19.
 
 ### limiter_front_loop
 
@@ -280,7 +273,7 @@ Deck benches/blocks/limiter_loop.sp, from benches/blocks/core.toml. Netlists: Sc
 | phase_margin_2_deg | 84.85 | 93.553 | 82.045 | 78.63 | 83.545 | 83.321 | 84.068 | 91.467 | 91.132 | 94.258 | 93.821 |  |
 | phase_margin_deg | 81.311 | 93.553 | 78.913 | 78.63 | 83.545 | 83.321 | 84.068 | 91.467 | 91.132 | 94.258 | 93.821 |  |
 
-Wall time of each run in seconds, in column order: 2, 2, 2, 2, 1, 2, 2, 2, 2, 2, 2.
+Wall time of each run in seconds, in column order: 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2.
 
 ### tuning
 
@@ -288,11 +281,11 @@ Deck python3 benches/tuning.py, from signoff/helquad.toml. Netlists: Schematic o
 
 | Figure | ss_cold_nom | ff_hot_lv | ss_lowrc_cold | ss_lowrc_cold_hv | tt_lowrc_cold_lv | tt_lowrc_cold_hv | ss_lowrc_hot | ff_highrc_cold_lv | ff_highrc_cold_hv | ff_highrc_hot_lv | ff_highrc_hot_hv | Row |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| f_low_ghz | failed | failed | failed | failed | failed | failed | failed | failed | failed | failed | failed | tuning_low: at most 2.4 GHz |
-| f_high_ghz | failed | failed | failed | failed | failed | failed | failed | failed | failed | failed | failed | tuning_high: at least 2.4835 GHz |
-| overlap_min_mhz | failed | failed | failed | failed | failed | failed | failed | failed | failed | failed | failed | tuning_overlap: at least 0 MHz |
+| f_low_ghz | 2.3079 | 2.1606 | 2.3838 | 2.3784 | 2.3612 | 2.357 | 2.2744 | 2.1951 | 2.1915 | 2.0966 | 2.0942 | tuning_low: at most 2.4 GHz |
+| f_high_ghz | 2.8854 | 2.6354 | 2.9124 | 2.9132 | 2.8743 | 2.8746 | 2.7302 | 2.783 | 2.7832 | 2.6112 | 2.6126 | tuning_high: at least 2.4835 GHz |
+| overlap_min_mhz | 23.69 | 20.82 | 27.65 | 29.68 | 26.55 | 28.41 | 25.68 | 18.35 | 19.85 | 17.46 | 18.58 | tuning_overlap: at least 0 MHz |
 
-Wall time of each run in seconds, in column order: 830, 811, 889, 892, 650, 664, 538, 551, 613, 579, 625.
+Wall time of each run in seconds, in column order: 669, 662, 684, 707, 693, 701, 672, 597, 647, 583, 598.
 
 ### startup
 
@@ -305,7 +298,7 @@ Deck benches/startup.sp, from signoff/helquad.toml. Netlists: Schematic of helqu
 | tail_cascode_vds_min_v | 0.4412 | 0.6733 | 0.4377 | 0.7853 | 0.5098 | 0.8571 | 0.51 | 0.5889 | 0.9373 | 0.675 | 1.0264 |  |
 | tail_mirror_vds_min_v | 0.1428 | 0.2031 | 0.1416 | 0.1482 | 0.1375 | 0.1439 | 0.2085 | 0.1353 | 0.1415 | 0.2041 | 0.2107 |  |
 
-Wall time of each run in seconds, in column order: 348, 261, 357, 448, 362, 456, 260, 380, 469, 276, 282.
+Wall time of each run in seconds, in column order: 325, 244, 323, 413, 373, 478, 244, 406, 477, 235, 294.
 
 ### limiter_loop
 
@@ -325,7 +318,7 @@ Deck benches/limiter_loop.sp, from signoff/helquad.toml. Netlists: Configured ne
 | phase_margin_2_deg | 104.33 | 98.889 | 100.93 | 95.004 | 97.024 | 95.519 | 98.271 | 98.691 | 97.916 | 99.275 | 98.78 |  |
 | phase_margin_deg | 74.128 | 95.253 | 73.573 | 83.491 | 83.705 | 90.404 | 78.285 | 94.472 | 97.303 | 95.58 | 97.132 | limiter_loop: at least 45 deg |
 
-Wall time of each run in seconds, in column order: 2, 1, 2, 2, 2, 1, 2, 1, 2, 1, 2.
+Wall time of each run in seconds, in column order: 2, 1, 1, 1, 2, 1, 2, 1, 2, 2, 1.
 
 ### function
 
@@ -347,7 +340,7 @@ Deck benches/function.sp, from signoff/helquad.toml. Netlists: Schematic of helq
 | tail_mirror_vds_min_v | 0.1425 | 0.2032 | 0.1414 | 0.1479 | 0.1373 | 0.1437 | 0.2085 | 0.1351 | 0.1413 | 0.2042 | 0.2108 |  |
 | idd_run_ma | 8.202 | 10.718 | 8.291 | 10.676 | 8.908 | 11.553 | 9.193 | 9.414 | 12.47 | 10.611 | 13.76 |  |
 
-Wall time of each run in seconds, in column order: 109, 113, 101, 102, 110, 114, 121, 114, 118, 117, 105.
+Wall time of each run in seconds, in column order: 110, 99, 104, 104, 104, 109, 109, 107, 110, 107, 102.
 
 ## Not run
 

@@ -168,7 +168,7 @@ The model moves from -0.25 to +17.7 degrees at code 8, within 0.83 degree of the
 
 The tank is at full amplitude within 0.5 ns of the kick, so the frequency settles in 3.5 to 9.5 ns, not within the 5 ns that the plan aims at. A slow drift of about 0.1 MHz a ns remains at every corner, because the varactor gates are biased through 50 kohm and their nonlinear capacitance moves their DC level with a time constant near 70 ns. The phase error settles more slowly than the frequency at ss_cold, with a time constant near 7 ns. Resistors of 5 kohm in place of the buffer's 20 kohm gate bias made no difference there, and the node that sets this time constant was not found. The limiters' self-bias (50 kohm on the 153 fF coupling MIM, about 7.7 ns) was the next suspect, and one comparison refutes it. Two 60 ns function runs at ss_cold on the schematic, one with every feedback resistor halved (l = 12.25 um), gave time constants of 6.3 to 7.7 ns and 7.1 to 8.3 ns (fits from 12, 15 and 20 ns to 60 ns), so halving the resistor does not halve the time constant. The halved resistor did shrink the slow part of the error about five times (a step of -0.51 against -0.10 degree at 15 ns). The quadrature at the limiter inputs moves by only 0.03 degree after 15 ns, so the slow part forms inside the limiters, while upstream the buffer's output common mode (5 to 6 ns), ppf_ref (9 to 11 ns) and the buffer gate bias buf_vg (about 10 ns) settle on similar time scales. Holding buf_vg with a source shortened the recovery to 3 to 6 ns but deepened the step, so it is at most part of the cause. The function, mismatch, supply and final quadrature runs therefore last 34 ns and are read over their last 10 cycles, and the quadrature search reads frequency from 26 ns. The tuning bench reads frequency from 10 ns to 14 ns, within 1.6 MHz of its settled value, which is small against the least overlap of adjacent codes.
 
-**Tank amplitude at fast and hot.** The corner crossings (doc/crossings.md) showed the tank at 0.46 to 0.48 V at ff, 125 C and 1.62 V, where the startup measurement gives no figure under 0.5 V. The 640 um PMOS pair dropped so little there that the tank's common mode sat 0.22 V below vdd. The pair is now 480 um wide, which gives 0.51 to 0.54 V at those crossings and moves the band up by about 70 MHz. The case is kept as the row startup_fast_hot of signoff/helquad.toml.
+**Tank amplitude at fast and hot.** The corner crossings (doc/crossings.md) showed the tank at 0.46 to 0.48 V at ff, 125 C and 1.62 V, where the startup measurement gives no figure under 0.5 V. The 640 um PMOS pair dropped so little there that the tank's common mode sat 0.22 V below vdd. A 480 um pair gave 0.51 to 0.54 V at those crossings and moved the band up by about 70 MHz, and the pair is 400 um wide since the bank grew (see the band's bottom above). The case is kept as the row startup_fast_hot of signoff/helquad.toml.
 
 **Tail margin at slow, hot and low passives.** At ss, 125 C and 1.62 V with low passives, the VCO tail's bottom device kept at most 36 to 40 mV over Vdsat, against the 50 mV that the plan budgets (bias_tails, crossing record). The cascode gate's drop came from a 900 ohm res_high_po in its diode branch, so it followed the resistor corner and not the device. The branch is now one diode-connected nfet_01v8 (6.5/0.25 um) carrying the same 200 uA at twelve times the tail's current density, so the gap between the two cascode gates follows Vdsat over process and temperature. On the bias schematic at the four corners and the eight crossings (scratch runs of the bias_tails bench and a balanced operating point of the whole IP), the bottom device now keeps 75 mV or more over Vdsat, and the cascode keeps at least 49.6 mV more than its own 50 mV at the worst crossing (ss, -40 C, low passives), which leaves room for a drain-side switch of 20 mV. The crossing record (`make crossings`, run on 2026-12-24 15:53 UTC, no failures) now gives bias_vco_tail_min_v at every crossing, and the bottom device keeps 69.7 mV or more over Vdsat with the tail at 0.3 V. The cost is a wider tail current, 1.90 to 2.14 mA (within 10 percent of 2.0 mA), because the reference's own drain voltage moves with the resistor corner and the tail no longer follows it.
 
