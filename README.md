@@ -18,7 +18,7 @@ helquad is the 2.4 GHz quadrature LO source of a low-power SKY130 radio. A compl
 
 ## Results
 
-The table is the specification table of `signoff run signoff/helquad.toml` as .ci/run ran it in a fresh clone of commit 78d3b9b on 8 cores on 2026-12-25 (the same design as commit 6d40d7e, whose run gave the same table), at four corners: tt at 1.8 V and 27 C, ss_cold at 1.62 V and -40 C, ss_hot at 1.62 V and 125 C with high passives, ff_cold at 1.98 V and -40 C with low passives. In every whole-chain bench helquad_core (the filter and the four limiters) is simulated from its extracted layout (capacitance only), and the other blocks from their schematics with estimated wire loads. signoff marks such a mixed netlist "on the schematic". The limiter_loop row opens the loop inside the limiter, so its deck includes the limiter's schematic, and that row is a schematic figure. The model row compares the error model with the whole IP at codes 0, 8 and 15, and the phase-noise row is a Leeson estimate from .noise, a stretch row that gates nothing. The verdict of that run is SIGNOFF PASS, and both planted circuit faults were caught. The last four rows are the project's own: three hold the signed figures to both limits and one holds start-up at fast transistors, 125 C and 1.62 V. doc/datasheet.md gives every row at every corner.
+The table is the specification table of `signoff run signoff/helquad.toml` as .ci/run ran it in a fresh clone of commit ccfbf9f on 8 cores on 2026-12-25 (the same design as commit 6d40d7e, whose run gave the same table), at four corners: tt at 1.8 V and 27 C, ss_cold at 1.62 V and -40 C, ss_hot at 1.62 V and 125 C with high passives, ff_cold at 1.98 V and -40 C with low passives. In every whole-chain bench helquad_core (the filter and the four limiters) is simulated from its extracted layout (capacitance only), and the other blocks from their schematics with estimated wire loads. signoff marks such a mixed netlist "on the schematic". The limiter_loop row opens the loop inside the limiter, so its deck includes the limiter's schematic, and that row is a schematic figure. The model row compares the error model with the whole IP at codes 0, 8 and 15, and the phase-noise row is a Leeson estimate from .noise, a stretch row that gates nothing. The verdict of that run is SIGNOFF PASS, and both planted circuit faults were caught. The last four rows are the project's own: three hold the signed figures to both limits and one holds start-up at fast transistors, 125 C and 1.62 V. doc/datasheet.md gives every row at every corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

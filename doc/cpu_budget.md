@@ -26,4 +26,4 @@ The same design ran 15.1 minutes of wall time and 92.9 CPU-minutes in the CI run
 
 signoff/helquad_crossings.toml adds one run of the tuning bench, at ss_lowrc_cold, which is one fifth of the tuning bench's share: about 6 CPU-minutes on the table's machine, so about 127 CPU-minutes in all, and about 148 on the slowest machine above. A second crossing (ff_highrc_hot_lv) would have taken the slowest machine past 150, so it runs in `make crossings` alone.
 
-The CI run of commit 78d3b9b on 2026-12-25 (`.ci/run` in a fresh clone, 8 cores, empty HOME, nothing else running) took 44.3 minutes of wall time and 224 CPU-minutes, on a machine that ran every bench 1.6 to 2.4 times slower than the table's run: function 117 to 121 s a corner, mismatch 84 to 122 s a sample, tuning 626 to 661 s, model 505 to 536 s, and 652 s for the crossing's tuning run, 4.9 percent of the run folders' 220 minutes. The design of commit 9e27127, before the band's bottom was mended, ran its tuning bench in 655 to 699 s a corner on that machine (seven corners at once, scratch runs), so the bench itself costs what it did and the machine sets the difference. On that machine 2 cores would need about 112 minutes, inside the 120 minutes that CI must stay within but not by much, and 8 cores miss the 30-minute aim.
+The CI run of commit ccfbf9f on 2026-12-25 (`.ci/run` in a fresh clone, 8 cores, empty HOME, nothing else running) took 31.8 minutes of wall time and 158 CPU-minutes, with every bench 1.1 to 1.5 times slower than in the table: function 75 to 77 s a corner, mismatch 67 to 84 s a sample, tuning 449 to 485 s, model 371 to 407 s, and 463 s for the crossing's tuning run, 5.0 percent of the run folders' 155 minutes. That run is over the 150 CPU-minutes and just over the 30-minute aim, and on 2 cores the same work comes to about 80 minutes. The CI run of commit 78d3b9b, the same design, took 44.3 minutes of wall time and 224 CPU-minutes on a machine of the same kind that ran every bench 1.6 to 2.4 times slower than the table's run (tuning 626 to 661 s, 652 s for the crossing's tuning run). The design of commit 9e27127, before the band's bottom was mended, ran its tuning bench in 655 to 699 s a corner on that machine (seven corners at once, scratch runs), so the bench itself costs what it did and the machine sets the difference. On that machine 2 cores would need about 112 minutes, inside the 120 minutes that CI must stay within but not by much.
