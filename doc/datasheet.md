@@ -43,7 +43,7 @@ The trim word is static while the IP runs. Drive the trim pins from CMOS levels 
 
 ## Using the IP
 
-Choose the trim code first and then close your PLL on vtune. Choose the code again when the temperature has changed. Each code's range moves with temperature, so a code chosen at 27 C may no longer reach the same frequency at -40 C or at 125 C: with ss transistors, 1.62 V and low passives, the top of code 0 is 2.912 GHz at -40 C and 2.730 GHz at 125 C (tuning bench, doc/crossings.md), a move of 182 MHz, where one code covers at most 83 MHz in the runs of CI. Each code covers 44 to 83 MHz over the tuning pin at the four corners and at ss_lowrc_cold (tuning bench, the CI run of the results below), and adjacent codes overlap by at least 17.4 MHz at the four corners and at every crossing of doc/crossings.md, so every frequency in the band is reachable. The quadrature bench's trim search shows how: it brackets the target between the codes' ends at vtune = 0 V and vdd and then searches the tuning voltage. The filter is not trimmed, because its two stages are staggered about the band centre so that the quadrature holds over the RC spread of process and temperature.
+Choose the trim code first and then close your PLL on vtune. Choose the code again when the temperature has changed. Each code's range moves with temperature, so a code chosen at 27 C may no longer reach the same frequency at -40 C or at 125 C: with ss transistors, 1.62 V and low passives, the top of code 0 is 2.912 GHz at -40 C and 2.730 GHz at 125 C (tuning bench, doc/crossings.md), a move of 182 MHz, more than twice the widest range of one code given next. Each code covers 44 to 83 MHz over the tuning pin at the four corners and at ss_lowrc_cold (tuning bench, the CI run of the results below), and adjacent codes overlap by at least 17.4 MHz at the four corners and at every crossing of doc/crossings.md, so every frequency in the band is reachable. The quadrature bench's trim search shows how: it brackets the target between the codes' ends at vtune = 0 V and vdd and then searches the tuning voltage. The filter is not trimmed, because its two stages are staggered about the band centre so that the quadrature holds over the RC spread of process and temperature.
 
 The oscillator starts by itself. From a 1 mV imbalance it reaches 90 % of its final amplitude in about 3 ns, and from a supply ramp of 100 ns both output pairs swing 600 mV or more within 140 ns, including the settling of the limiters' self-bias.
 
